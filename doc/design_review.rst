@@ -1,0 +1,235 @@
+Design review
+=============
+
+The plan for ``ook_pa`` was checked twice before design work started. The first
+review found nine faults, most of them shown with short ngspice runs on the
+kit's models, and the plan was changed for each (*Design review of the plan*,
+sections 1 to 9). The tables below keep track of what covers each fault as the
+block is built.
+
+So far only the first cell, ``pa_switch``, exists. It contains the NAND, the
+tapered driver with its rise-time PMOS, M1 and M2, and the cascode gate rppd and
+cap_cmim. Its schematic netlist is rendered from a Jinja2 template through the
+one environment with StrictUndefined, its layout is drawn through Magic, and
+``signoff run`` checks drc, lvs and pex in CI. Where a part is not built yet,
+the table names the step of *onenodepasizer architecture*, section "Order of
+work", that will bring it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 28 7 26 21
+
+   * - No.
+     - Point
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Reference PMOS in a shared n-well
+     - With every bulk at VDD, body effect puts the three-quarter tap at 0.964 V
+       to 0.969 V instead of 0.900 V, so the loop settles near 19.5% duty. Three
+       devices then give 28.5%, and the three-PMOS fault would pass.
+     - high
+     - Each reference PMOS sits in its own n-well tied to its source, drawn as
+       bulk = source in the schematic so that LVS holds it.
+     - Not built yet. Step 3 (``duty_loop`` on the schematic): DC test of the
+       reference tap ratio, 0.75 within 0.005, at every corner and temperature.
+       Step 4: the three-PMOS fault on the duty row.
+   * - 2
+     - Supply aggressor sets the duty open loop
+     - The loop cannot act within the 10 ns half-period of the 50 MHz
+       aggressor. With VCTRL held, the duty per period ran from 0% to 11% at
+       1.15 V and from 32% to 39% at 1.25 V.
+     - high
+     - The NAND, the first two driver stages, the sense inverter and the loop
+       run from VDDL, an RC-filtered copy of VDD. The VCTRL capacitor is tied
+       to VDDL and the reference tap is filtered like the sense path. The
+       filter time constant is raised by case 3 of the second review.
+     - Not built yet. Step 3: open-loop VDD step in the first loop bench and the
+       aggressor on the schematic. Step 5: supply bench, rows
+       aggressor_duty_min and aggressor_duty_max.
+   * - 3
+     - Wrong PA operating point, M2 over 1.5 V
+     - At 25% duty the drain swing is set by the switch (about 1.1 VDD).
+       M1/M2 = 14/28 um into 780 ohm gave -2.3 dBm, and at 1.6 kohm M2 reached
+       1.60 V at ff, 0 C and 1.25 V.
+     - high
+     - The tool solves the swing from Ron/RL and duty and holds the Vds bound at
+       the worst case of point 9. The hand estimate is now M1 of 5 um to 7 um
+       into 1.1 kohm to 1.5 kohm.
+     - Not built yet. Step 2 (sizing model): test that the reported swing
+       matches a transient of the sized switch within 5%. Steps 4 and 5: rows
+       vds_tran, vds_supply and vds_ook.
+   * - 4
+     - Loop without a defined dominant pole
+     - An RC of 10 ns to 20 ns against a 20 MHz amplifier pole leaves about
+       10 degrees of phase margin at a loop gain near 50. At VCTRL = 0.44 V the
+       input pair's tail node puts the pair in triode.
+     - medium
+     - The VCTRL capacitor is the dominant pole and the sense RC the second.
+       The rise-time PMOS is sized for VCTRL between 0.65 V and 0.8 V.
+     - Not built yet. Step 3: gain, phase margin and settling of the loop bench
+       from the filter at 0 V and at VDDL, at ss 0 C and ff 85 C.
+   * - 5
+     - Hold switch did not hold
+     - A PMOS at the sense inverter output cannot pass the low level, so the
+       filter averaged 1.038 V instead of 0.924 V (about 43% duty). Holding
+       only the filter node lets the amplifier gain turn frozen ripple and
+       leakage into about 15 duty points at the next ON edge.
+     - high
+     - The PMOS is driven from an inverter on DATA and holds VCTRL on its
+       capacitor, and a second switch holds the filter node. The hold error
+       budget is 15 mV on VCTRL over 1 us at ff 85 C.
+     - Not built yet. Step 5: ook bench at two DATA phases and the
+       hold-switch fault.
+   * - 6
+     - CI time on two cores
+     - 106 runs and about 54 us of simulated time on extracted netlists come to
+       30 core-minutes at 30 ns/s, and 60 to 90 if extraction slows ngspice two
+       to three times, before DRC, LVS and builds.
+     - high
+     - Short forms start near the settled state (about 30 us in total),
+       extraction uses parasitics "c", and the step is bounded only in the
+       measurement window.
+     - Timing of ``.ci/run`` on two cores, repeated at each new bench. The time
+       is given in the test section of the README.
+   * - 7
+     - Halving M1 cannot fail the efficiency row
+     - The optimum is flat in W1, so halving M1 only moves global efficiency
+       from about 49% to 42%, while Pout falls by 1.7 dB.
+     - medium
+     - No design change, because the flat optimum is what the sizing aims for
+       and the design is not weakened to catch a fault. The fault has an entry
+       on pout and one on efficiency, which is listed as a miss with its
+       figure.
+     - Not built yet. Step 4: the M1-halved fault entries on the tran rows.
+   * - 8
+     - Missing template variable passes the Vds rows
+     - Jinja2's default Undefined renders a missing device list as an empty
+       loop, so the bench prints a maximum Vds of 0 V and passes all three vds
+       rows.
+     - medium
+     - StrictUndefined in the one Jinja2 environment. Each bench also prints
+       its device count and voids the run on a mismatch, and the supply bench
+       voids a run with under 90 mV of aggressor at VDD.
+     - ``tests/test_templates.py`` renders each template with one variable
+       removed, and every case must fail. The device count and aggressor
+       guards come with the benches in steps 4 and 5.
+   * - 9
+     - Vds bound held at the nominal point
+     - 30% duty, 1.25 V, ff, the ON-to-OFF ring and a start at the 43%
+       maximum-duty rail together take M2 to 1.6 V to 1.7 V.
+     - medium
+     - The tool holds the bound at 30% duty, 1.25 V, each corner's Ron and
+       threshold and the edge ring. VCTRL is clamped at 35% duty, short benches
+       start near the settled state and the long forms keep the power-up case.
+     - Not built yet. Step 2: the worst-case bound in ``pasizer size``.
+       Steps 4 and 5: the vds rows. Step 8: power-up case of the long ook bench
+       in the crossings.
+
+Second review
+-------------
+
+A second reading of the plan found three more cases. All three were found by
+reading, and nothing was simulated for the first two, so their figures are hand
+estimates. Case 3 was then simulated with the VDDL filter study.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 16 30 26
+
+   * - No.
+     - Case
+     - What was run
+     - Outcome
+     - Where the rule lives
+   * - 1
+     - Short loop benches have no settling check. A sample with a 200 ns
+       loop time constant and a true duty of 33% reads 27.6% at 80 ns from a
+       near-settled start, so it passes the mismatch row.
+     - Nothing. Hand estimate.
+     - Every loop bench extends its run in 80 ns blocks until the mean duty of
+       two successive blocks differs by under 0.2 points, and voids the run
+       when it reaches a fixed block count first.
+     - Not built yet. Recorded here for the duty and tran benches (step 4) and
+       the supply and ook benches (step 5). The block count is chosen with each
+       bench.
+   * - 2
+     - The ook bench has no set length after restart. Restart errors act at
+       loop speed: VDDL rises about 60 mV during OFF when 60 uA stops flowing
+       through 1 kohm, the reference tap rises 45 mV while the filter node is
+       held, and the loop sees a false duty error near 4 points.
+     - Nothing. Hand estimate.
+     - The ook run continues at least 100 ns after DATA rises, and no less than
+       the loop's settling time at that corner. The 10% band and the Vds
+       measurement apply to all of it. The 60 mV step agrees with the drop of
+       the VDDL filter study (61.8 mV, case rc20_typ).
+     - Not built yet. ook bench (step 5).
+   * - 3
+     - The 20 ns VDDL filter passes about 24.5 mV peak to peak
+       (100 mV x tanh(10 ns / (2 RC))) against the 10 mV ripple budget.
+     - VDDL filter study, four ngspice runs (table below).
+     - Only the 50 ns filter at typical passives meets 10 mV. RC must be at
+       least 50 ns with best-case passives, and the filter's drop and MIM area
+       must be budgeted from the total VDDL current before the driver is sized.
+     - Not built yet. The current budget comes with the sizing model (step 2)
+       and the filter with VDDL (step 3). Study in ``studies/vddl_filter``.
+
+The study figures below come from ``python3 studies/vddl_filter/run.py`` with
+ngspice-45, which writes ``studies/vddl_filter/results.md``. The aggressor is
+100 mV peak to peak at 50 MHz with 0.5 ns edges through the 5 ohm shared
+resistance, and the filter is an rppd of w = 2 um and l = 7.7 um (1001 ohm
+nominal at 260 ohm/sq, 1030 ohm from the simulated drop) with cap_cmim plates of
+30 x 30 um. The 60 uA VDDL load is an assumption until the driver and loop are
+sized.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Passives
+     - Plates
+     - RC nominal (ns)
+     - VDDL ripple (mV)
+     - Hand figure (mV)
+     - Drop (mV)
+   * - rc20_typ
+     - typical
+     - 15
+     - 20.3
+     - 22.75
+     - 24.10
+     - 61.8
+   * - rc20_bcs
+     - best case
+     - 15
+     - 16.5
+     - 27.72
+     - 29.44
+     - 55.8
+   * - rc50_typ
+     - typical
+     - 37
+     - 50.2
+     - 9.37
+     - 9.93
+     - 61.8
+   * - rc50_bcs
+     - best case
+     - 37
+     - 40.7
+     - 11.49
+     - 12.24
+     - 55.8
+
+The typical 20 ns case is 5.6% under the hand figure at the nominal RC, and
+2.9% under it with the resistance from the simulated drop, which includes the
+rppd contact ends. At this resistance, 50 ns with best-case passives needs about
+41,100 um^2 of MIM plate, which is more than the whole 200 x 200 um block. At
+60 uA the plate area for that case falls in inverse proportion to the filter
+drop, to about 20,600 um^2 at 120 mV, so the filter resistance, the VDDL current
+and the area must be settled together.

@@ -1,0 +1,77 @@
+import json
+import math
+from pathlib import Path
+
+from pasizer import PasizerError, check_kit
+
+DEFAULT_PATH = Path("design/ook_pa.json")
+
+# SCHEMA
+# Each entry is a dotted key and the kind of value it must hold.
+SCHEMA = {
+    "kit": "text",
+    "vdd_v": "size",
+    "freq_hz": "size",
+    "switch.w1_um": "size",
+    "switch.w2_um": "size",
+    "switch.l_um": "size",
+    "driver.wn_um": "sizes3",
+    "driver.wp_um": "sizes3",
+    "driver.rise_wp_um": "size",
+    "driver.l_um": "size",
+    "nand.wn_um": "size",
+    "nand.wp_um": "size",
+    "nand.l_um": "size",
+    "cascode_bias.r_w_um": "size",
+    "cascode_bias.r_l_um": "size",
+    "cascode_bias.c_w_um": "size",
+    "cascode_bias.c_l_um": "size",
+}
+
+
+def _lookup(data, key):
+    node = data
+    for part in key.split("."):
+        if not isinstance(node, dict) or part not in node:
+            raise PasizerError(f"design file: key '{key}' is missing")
+        node = node[part]
+    return node
+
+
+def _check_size(key, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise PasizerError(f"design file: '{key}' must be a number, not {value!r}")
+    if value <= 0:
+        raise PasizerError(f"design file: '{key}' must be positive, not {value!r}")
+
+
+def validate(data):
+    if not isinstance(data, dict):
+        raise PasizerError("design file: the top level must be an object")
+    for key, kind in SCHEMA.items():
+        value = _lookup(data, key)
+        if kind == "text":
+            if not isinstance(value, str) or not value:
+                raise PasizerError(f"design file: '{key}' must be a name, not {value!r}")
+        elif kind == "size":
+            _check_size(key, value)
+        elif kind == "sizes3":
+            if not isinstance(value, list) or len(value) != 3:
+                raise PasizerError(f"design file: '{key}' must list three stage widths")
+            for index, item in enumerate(value):
+                _check_size(f"{key}[{index}]", item)
+    check_kit(data["kit"])
+    return data
+
+
+def load(path=DEFAULT_PATH):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise PasizerError(f"design file {path} does not exist") from None
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise PasizerError(f"design file {path} is not valid JSON: {error}") from None
+    return validate(data)

@@ -1,0 +1,68 @@
+import re
+from pathlib import Path
+
+import jinja2
+
+from pasizer import PasizerError
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATES = ROOT / "templates"
+
+# One environment for every template, so a missing variable always stops the render
+ENVIRONMENT = jinja2.Environment(
+    loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+    undefined=jinja2.StrictUndefined,
+    keep_trailing_newline=True,
+    trim_blocks=True,
+    lstrip_blocks=True,
+)
+
+
+def render(name, **variables):
+    try:
+        return ENVIRONMENT.get_template(name).render(**variables)
+    except jinja2.UndefinedError as error:
+        raise PasizerError(f"template {name}: {error}") from None
+
+
+# NETLIST READING
+# Only the subset the templates write: one .subckt, X instances with key=value sizes.
+def parse_subckt(text, name):
+    ports = None
+    devices = []
+    inside = False
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            if words[1] == name:
+                ports = words[2:]
+                inside = True
+            continue
+        if not inside:
+            continue
+        if head == ".ends":
+            return {"name": name, "ports": ports, "devices": devices}
+        if head.startswith("x"):
+            nodes = [word for word in words[1:] if "=" not in word]
+            params = {}
+            for word in words[1:]:
+                if "=" in word:
+                    key, value = word.split("=", 1)
+                    params[key.lower()] = value
+            devices.append({"name": words[0], "model": nodes[-1], "nodes": nodes[:-1], "params": params})
+            continue
+        raise PasizerError(f"netlist line {number} is not understood: {raw}")
+    if ports is None:
+        raise PasizerError(f"netlist has no subcircuit {name}")
+    raise PasizerError(f"subcircuit {name} has no .ends")
+
+
+def value_um(text):
+    match = re.fullmatch(r"([0-9.eE+-]+)u", text)
+    if not match:
+        raise PasizerError(f"size '{text}' is not in microns")
+    return float(match.group(1))
