@@ -22,7 +22,7 @@ def render(name, **variables):
     try:
         return ENVIRONMENT.get_template(name).render(**variables)
     except jinja2.UndefinedError as error:
-        raise PasizerError(f"template {name}: {error}") from None
+        raise PasizerError(f"template {name}: undefined variable: {error}") from None
 
 
 # NETLIST READING

@@ -1,0 +1,47 @@
+import json
+from pathlib import Path
+
+import pytest
+
+from pasizer import PasizerError, check_kit
+from pasizer import design
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_committed_design_loads():
+    data = design.load()
+    assert data["switch"]["w2_um"] == pytest.approx(2 * data["switch"]["w1_um"])
+
+
+@pytest.mark.parametrize("case, message", [
+    ("design_missing_w2.json", "'switch.w2_um' is missing"),
+    ("design_negative_w1.json", "'switch.w1_um' must be positive"),
+    ("design_zero_stage.json", "'driver.wn_um[1]' must be positive"),
+    ("design_two_stages.json", "'driver.wp_um' must list three stage widths"),
+    ("design_text_size.json", "'cascode_bias.r_l_um' must be a number"),
+    ("design_garbled.json", "is not valid JSON"),
+    ("design_nokit.json", "kit 'nokit' is not supported"),
+])
+def test_bad_design_is_refused(case, message):
+    with pytest.raises(PasizerError, match=message.replace("[", r"\[").replace("]", r"\]")):
+        design.load(CASES / case)
+
+
+def test_missing_design_file():
+    with pytest.raises(PasizerError, match="does not exist"):
+        design.load(CASES / "no_such_design.json")
+
+
+def test_smallest_positive_size_passes(tmp_path):
+    data = json.loads(design.DEFAULT_PATH.read_text())
+    data["nand"]["wn_um"] = 1e-3
+    path = tmp_path / "design.json"
+    path.write_text(json.dumps(data))
+    assert design.load(path)["nand"]["wn_um"] == 1e-3
+
+
+def test_unknown_kit_is_named():
+    with pytest.raises(PasizerError, match="kit 'nokit' is not supported; this tool knows ihp-sg13g2"):
+        check_kit("nokit")
+    assert check_kit("ihp-sg13g2") == "ihp-sg13g2"
