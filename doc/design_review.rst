@@ -73,7 +73,9 @@ First review
      - The VCTRL capacitor is the dominant pole and the sense RC the second.
        The rise-time PMOS is sized for VCTRL between 0.65 V and 0.8 V.
      - Not built yet. Step 3: gain, phase margin and settling of the loop bench
-       from the filter at 0 V and at VDDL, at ss 0 C and ff 85 C.
+       from the filter at 0 V and at VDDL, at ss 0 C and ff 85 C. The
+       rise-time PMOS study below finds that no width keeps VCTRL inside
+       0.65 V to 0.8 V at every corner.
    * - 5
      - Hold switch did not hold
      - A PMOS at the sense inverter output cannot pass the low level, so the
@@ -233,3 +235,61 @@ rppd contact ends. At this resistance, 50 ns with best-case passives needs about
 60 uA the plate area for that case falls in inverse proportion to the filter
 drop, to about 20,600 um^2 at 120 mV, so the filter resistance, the VDDL current
 and the area must be settled together.
+
+Rise-time PMOS study
+--------------------
+
+The width of the rise-time PMOS was chosen with ``python3
+studies/rise_pmos/run.py`` (ngspice-45), which writes
+``studies/rise_pmos/results.md``. It runs the ``pa_switch`` schematic with
+VDD = VDDL = 1.2 V, DATA high, a 2.44 GHz RF_IN and the drain returned to VDD
+through 200 ohm, and sweeps VCTRL in 25 mV steps, then in 5 mV steps around
+25% duty, for five widths at tt, ss and ff, 27 C, and at ss and ff, 0 C and
+85 C. An ideal 25% pulse in place of the cell reads 24.998%.
+
+.. list-table:: VCTRL at 25% duty with the 12 um device
+   :header-rows: 1
+
+   * - Condition
+     - tt 27 C
+     - ss 27 C
+     - ff 27 C
+     - ss 0 C
+     - ss 85 C
+     - ff 0 C
+     - ff 85 C
+   * - VCTRL (V)
+     - 0.727
+     - 0.642
+     - 0.805
+     - 0.625
+     - 0.686
+     - 0.783
+     - 0.854
+   * - Duty points per 10 mV
+     - 4.6
+     - 6.9
+     - 4.0
+     - 6.6
+     - 6.2
+     - 4.2
+     - 3.8
+
+Two findings of this run bear on the loop (step 3):
+
+- No width keeps VCTRL between 0.65 V and 0.8 V at all seven conditions. For
+  every width, VCTRL at 25% spans about 0.23 V over the conditions, against a
+  window of 0.15 V. The 12 um device has the largest least margin (54 mV outside
+  the window, at ff 85 C) and is the one in ``design/ook_pa.json``. The loop
+  amplifier's output range must cover 0.625 V to 0.854 V, or the driver must
+  change.
+- The duty falls by 3.8 to 6.9 points per 10 mV of VCTRL near 25%, and the
+  pulse at G1 vanishes within about 50 mV above the 25% point. The plan's
+  15 mV hold budget is therefore worth 6 to 10 duty points, more than the
+  5 points from 25% to either limit of the duty rows. The hold error and the
+  VCTRL-to-VDDL tracking error together must stay under about 7 mV, or the
+  driver's gain from VCTRL to duty must be lowered.
+
+These runs hold VDDL at 1.2 V and leave out the VDDL filter's drop, the loop
+and any mismatch. They are schematic runs, not extracted ones.
+

@@ -29,7 +29,7 @@ def test_good_log():
 
 def test_missing_measure():
     log = GOOD_LOG.replace("RESULT vddl_mean 1.1379\n", "")
-    with pytest.raises(run.MeasureError, match="vddl_mean"):
+    with pytest.raises(run.SimulationError, match="vddl_mean"):
         run.parse_measures(log)
 
 
@@ -37,10 +37,10 @@ def test_missing_measure():
 @pytest.mark.parametrize("text", ["2.27q-02", "", "nan", "inf"])
 def test_garbled_number(text):
     log = GOOD_LOG.replace("RESULT vddl_pp 0.0227509", f"RESULT vddl_pp {text}")
-    with pytest.raises(run.MeasureError, match="vddl_pp"):
+    with pytest.raises(run.SimulationError, match="vddl_pp"):
         run.parse_measures(log)
 
 
 def test_measure_printed_twice():
-    with pytest.raises(run.MeasureError, match="twice"):
+    with pytest.raises(run.SimulationError, match="twice"):
         run.parse_measures(GOOD_LOG + "RESULT drop 0.05\n")

@@ -1,10 +1,6 @@
 #!/usr/bin/env python3
 
 import math
-import os
-import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +8,11 @@ from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
 STUDY = Path(__file__).resolve().parent
 ROOT = STUDY.parents[1]
+sys.path.insert(0, str(ROOT))
+
+from pasizer import ngspice  # noqa: E402
+from pasizer.ngspice import SimulationError  # noqa: E402
+
 BUILD = ROOT / "build" / "studies" / "vddl_filter"
 RESULTS = STUDY / "results.md"
 COMMAND = "python3 studies/vddl_filter/run.py"
@@ -41,36 +42,10 @@ TSTOP = 1000e-9
 WINDOW = 3 * AGGRESSOR_PERIOD
 
 MEASURES = ("drop", "vdd_pp", "vddl_pp", "vddl_pp_before", "vddl_mean")
-RESULT_LINE = re.compile(r"^RESULT\s+(\S+)(?:\s+(.*))?$")
-
-
-class MeasureError(RuntimeError):
-    pass
 
 
 def parse_measures(log, names=MEASURES):
-    values = {}
-    for line in log.splitlines():
-        match = RESULT_LINE.match(line.strip())
-        if not match:
-            continue
-        name, text = match.group(1), (match.group(2) or "").strip()
-        if name in values:
-            raise MeasureError(f"measure {name} printed twice")
-        if not text:
-            raise MeasureError(f"measure {name} has no value")
-        try:
-            value = float(text)
-        except ValueError:
-            raise MeasureError(f"measure {name} is not a number: {text!r}") from None
-        if not math.isfinite(value):
-            raise MeasureError(f"measure {name} is not finite: {text!r}")
-        values[name] = value
-
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise MeasureError("measures missing from the log: " + ", ".join(missing))
-    return values
+    return ngspice.require(ngspice.parse_results(log), names)
 
 
 def nanoseconds(seconds):
@@ -109,51 +84,16 @@ def cases():
             }
 
 
-def spiceinit():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        sys.exit("PDK_ROOT is not set")
-    path = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not path.is_file():
-        sys.exit(f"no .spiceinit in the kit: {path}")
-    return path
-
-
-def ngspice_version():
-    output = subprocess.run(["ngspice", "--version"], capture_output=True, text=True).stdout
-    match = re.search(r"ngspice-\S+", output)
-    if not match:
-        raise MeasureError("cannot read the ngspice version")
-    return match.group(0)
-
-
-def run_case(environment, variables, init):
-    folder = BUILD / variables["case"]
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-
-    deck = folder / "ripple.sp"
-    deck.write_text(environment.get_template("ripple.sp.j2").render(**variables))
-    shutil.copy(init, folder / ".spiceinit")
-
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    completed = subprocess.run(
-        ["ngspice", "-b", deck.name], cwd=folder, env=env,
-        capture_output=True, text=True, stdin=subprocess.DEVNULL,
-    )
-    log = completed.stdout + completed.stderr
-    (folder / "ripple.log").write_text(log)
-    if completed.returncode != 0:
-        raise MeasureError(f"ngspice failed on {variables['case']} (exit {completed.returncode})")
-
-    values = parse_measures(completed.stdout)
+def run_case(environment, variables):
+    deck = environment.get_template("ripple.sp.j2").render(**variables)
+    log = ngspice.run_deck(BUILD / variables["case"], "ripple.sp", deck)
+    values = parse_measures(log)
 
     # Guards
     if values["vdd_pp"] < 0.09:
-        raise MeasureError(f"{variables['case']}: aggressor at VDD is only {values['vdd_pp'] * 1e3:.1f} mV")
+        raise SimulationError(f"{variables['case']}: aggressor at VDD is only {values['vdd_pp'] * 1e3:.1f} mV")
     if abs(values["vddl_pp"] - values["vddl_pp_before"]) > 0.01 * values["vddl_pp"]:
-        raise MeasureError(f"{variables['case']}: ripple still changing at the end of the run")
+        raise SimulationError(f"{variables['case']}: ripple still changing at the end of the run")
     return values
 
 
@@ -219,8 +159,7 @@ def write_results(rows, version):
 
 
 def main():
-    init = spiceinit()
-    version = ngspice_version()
+    version = ngspice.version()
     environment = Environment(
         loader=FileSystemLoader(STUDY), undefined=StrictUndefined,
         trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True,
@@ -228,7 +167,7 @@ def main():
 
     rows = []
     for variables in cases():
-        values = run_case(environment, variables, init)
+        values = run_case(environment, variables)
         resistance = nominal_resistance(variables["res_lib"])
         capacitance = nominal_capacitance(variables["cap_lib"], variables["plates"])
         row = dict(variables, **values)

@@ -1,0 +1,68 @@
+# onenodepasizer
+
+A 2.4 GHz on-off-keyed transmitter power amplifier for energy-harvested sensor nodes, in IHP SG13G2 with the 1.2 V lv devices, and `pasizer`, the Python tool that sizes it, renders its netlists and draws its layout through Magic. The circuit is the tuned switching PA with duty-cycle calibration of *A 2.4 GHz Power Amplifier With 40% Global Efficiency at -5 dBm Output for Autonomous Wireless Sensor Nodes* (Sections II and III), redrawn in SG13G2. The off-chip drain inductor and matching network are not part of the block.
+
+## The block
+
+`ook_pa` is made of three cells. Only `pa_switch` is built so far.
+
+| cell | contents | state |
+|---|---|---|
+| `pa_switch` | OOK NAND (RF_IN, DATA), three-stage tapered driver whose first stage has a series rise-time PMOS gated by VCTRL, switch M1 and cascode M2, cascode gate rppd and cap_cmim decoupling | schematic and layout, drc, lvs and pex clean |
+| `duty_loop` | sense inverter, RC filter, differential pair, four-PMOS reference, VCTRL storage and hold switches | not built |
+| `ook_pa` | `pa_switch`, `duty_loop`, VDDL filter, decoupling and pins | not built |
+
+With DATA high the NAND passes RF_IN, and the three inverters bring it to the M1 gate (G1) in phase. The rise-time PMOS slows the rising edge of the first stage, so the M1 gate pulse is shorter than half a period by an amount that VCTRL sets. With DATA low the NAND output stays high and M1 stays off. The NAND and the first two stages run from VDDL, the filtered supply that the loop side provides, and the last stage runs from VDD. The cascode gate is tied to VDD through the rppd and held by the MIM capacitor.
+
+Ports of `pa_switch`, in netlist order:
+
+| port | use |
+|---|---|
+| VDD | 1.2 V supply of the last driver stage and the cascode bias |
+| VSS | ground |
+| VDDL | filtered supply of the NAND and the first two driver stages |
+| RF_IN | 2.44 GHz rail-to-rail square wave |
+| DATA | OOK data, high transmits |
+| VCTRL | gate of the rise-time PMOS, from the loop |
+| G1 | M1 gate, to the loop's sense inverter |
+| PA_OUT | drain of M2, to the off-chip drain inductor and match |
+
+The sizes in `design/ook_pa.json` are a hand start from the design review's estimate (M1 6 um, M2 12 um, driver taper 1:3:9, all lengths 0.13 um). The rise-time PMOS is 12 um, the width with the largest margin in the rise-time PMOS study below. `pasizer size` will replace them.
+
+## Layout
+
+`pasizer layout` draws every device with the kit's Magic generators, each single-finger device in its own guard ring, in one row from the NAND to the output pair. Drains, sources and ring taps rise on Metal2 to a channel of Metal3 tracks above the row, gates fall on Metal2 to a second channel below it, and a net that needs both channels crosses the row on Metal2 in a gap between devices. The decoupling capacitor sits beyond the row, its top plate brought out on TopMetal1. A first Magic run draws each device alone so that its terminals can be read back, and the placement and wiring are computed from that geometry. A KLayout step then adds the EXTBlock layer that Magic leaves out of the rppd.
+
+The `signoff run` of 2026-12-22 on this layout (rise-time PMOS 12 um) gave an area of 2661.3 um2 for `pa_switch`, with drc, lvs (15 devices, 8 ports) and pex passed.
+
+## Set-up
+
+The flow needs ngspice, Magic, Netgen and KLayout with the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 or newer, and `signoff`, the sign-off command of this machine. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+| command | what it does |
+|---|---|
+| `make` | the main job from the committed design: renders the netlists, writes the Magic Tcl, runs Magic and writes `build/gds/pa_switch.gds` |
+| `make test` | installs the Python packages into `.venv`, runs pytest, then `signoff run signoff/ook_pa.toml` |
+
+`make cells` copies freshly rendered netlists over the committed ones in `cells/`, after a change of the design or a template. The `rebuilt` check of `signoff run` fails while they differ.
+
+## Studies
+
+Each study renders its own decks, runs ngspice in batch with one folder and one thread a run, and writes a `results.md` beside its script. They need ngspice, the kit and a Python with Jinja2 (the `.venv` of `make test` has it), and they are not part of `make test`: pytest runs only their log parsers, duty arithmetic and choices, on written cases.
+
+| command | what it found (its own run, ngspice-45) |
+|---|---|
+| `python3 studies/vddl_filter/run.py` | a 20 ns VDDL filter passes 22.75 mV of the 100 mV, 50 MHz aggressor at typical passives and 27.72 mV at best case, against a 10 mV budget; 50 ns at typical passives passes 9.37 mV |
+| `python3 studies/rise_pmos/run.py` | VCTRL at 25% duty for rise-time PMOS widths of 4 um to 24 um at seven corner and temperature conditions; with 12 um it spans 0.625 V to 0.854 V, outside the plan's 0.65 V to 0.8 V window at every width, and the duty falls 3.8 to 6.9 points per 10 mV of VCTRL (about 14 minutes on two workers) |
+
+`doc/design_review.rst` keeps the table of the two reviews of the plan and what these studies mean for the loop.
+
+## Tests
+
+`.ci/run` installs the system packages it needs, runs `make test` and prints `signoff/pending`. It fails when pytest or `signoff run` fails.
+
+pytest covers the design file's bad inputs (missing or garbled file, missing key, zero or negative size, the kit name `nokit`), every template rendered with one variable removed, the ports and device count of the rendered netlist, the Magic file reader and layout placement, the EXTBlock step, the ngspice runner and result parser, and the two studies' measurement code.
+
+The two planted faults of the layout are in `tests/faults/` and are run by `signoff run` on a copy of the project: a cascode gate shorted to its drain in the layout only, caught by lvs, and a via2 cut too close to another, caught by drc.
+
+CI time on two cores: TIME_PLACEHOLDER
