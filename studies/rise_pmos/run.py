@@ -11,14 +11,13 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from jinja2 import Environment, FileSystemLoader, StrictUndefined
-
 STUDY = Path(__file__).resolve().parent
 ROOT = STUDY.parents[1]
 sys.path.insert(0, str(ROOT))
 
 from pasizer import design as design_file  # noqa: E402
 from pasizer import ngspice  # noqa: E402
+from pasizer.spice import environment as jinja_environment  # noqa: E402
 from pasizer.netlist import render_cell  # noqa: E402
 from pasizer.ngspice import SimulationError  # noqa: E402
 
@@ -64,24 +63,16 @@ def duty_from_measures(values, cycles=CYCLES, period=PERIOD, half=VDD / 2):
     A gate that stays on one side of VDD/2 through the window is a decided 0% or 100%.
     Anything else needs every edge, rises one period apart, and a fall between them.
     """
-    for name in ("g1_max", "g1_min"):
-        if values.get(name) is None:
-            raise SimulationError(f"measure {name} is missing")
-    if values["g1_max"] < half:
+    levels = ngspice.require(values, ("g1_max", "g1_min"))
+    if levels["g1_max"] < half:
         return 0.0, []
-    if values["g1_min"] > half:
+    if levels["g1_min"] > half:
         return 100.0, []
 
-    def edges(kind):
-        times = []
-        for k in range(1, cycles + 2):
-            value = values.get(f"{kind}{k}")
-            if value is None:
-                raise SimulationError(f"edge {kind}{k} is missing while the gate crosses VDD/2")
-            times.append(value)
-        return times
-
-    rises, falls = edges("rise"), edges("fall")
+    numbers = range(1, cycles + 2)
+    edges = ngspice.require(values, [f"{kind}{k}" for kind in ("rise", "fall") for k in numbers])
+    rises = [edges[f"rise{k}"] for k in numbers]
+    falls = [edges[f"fall{k}"] for k in numbers]
     per_cycle = []
     for k in range(cycles):
         start, end = rises[k], rises[k + 1]
@@ -195,9 +186,8 @@ def run_case(environment, variables, netlist):
     return duty
 
 
-def netlist_for(width):
-    data = design_file.load()
-    data = copy.deepcopy(data)
+def netlist_for(design, width):
+    data = copy.deepcopy(design)
     data["driver"]["rise_wp_um"] = width
     return render_cell("pa_switch", data, "design/ook_pa.json")
 
@@ -279,17 +269,15 @@ def write_results(reference, table, version, base_width):
 
 def main():
     version = ngspice.version()
-    environment = Environment(
-        loader=FileSystemLoader(STUDY), undefined=StrictUndefined,
-        trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True,
-    )
+    environment = jinja_environment(STUDY)
 
     reference = run_case(environment, deck_variables("reference", "mos_tt", 27, 0.6, reference=True), None)
     if abs(reference - REFERENCE_DUTY) > REFERENCE_TOLERANCE:
         raise SimulationError(f"the ideal {REFERENCE_DUTY:g}% pulse reads {reference:.3f}%")
     print(f"reference pulse: {reference:.3f}%")
 
-    netlists = {width: netlist_for(width) for width in WIDTHS_UM}
+    design = design_file.load()
+    netlists = {width: netlist_for(design, width) for width in WIDTHS_UM}
     table = {width: {c: {"duty": {}} for c in CONDITIONS} for width in WIDTHS_UM}
 
     def run_pass(points):
@@ -316,7 +304,7 @@ def main():
             print(f"{width:g} um {condition[0]} {condition[1]} C: 25% at "
                   + ("not reached" if value is None else f"{value:.3f} V"))
 
-    chosen = write_results(reference, table, version, design_file.load()["driver"]["rise_wp_um"])
+    chosen = write_results(reference, table, version, design["driver"]["rise_wp_um"])
     print(f"wrote {RESULTS.relative_to(ROOT)}; largest margin at {chosen} um")
 
 

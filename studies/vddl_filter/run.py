@@ -4,13 +4,12 @@ import math
 import sys
 from pathlib import Path
 
-from jinja2 import Environment, FileSystemLoader, StrictUndefined
-
 STUDY = Path(__file__).resolve().parent
 ROOT = STUDY.parents[1]
 sys.path.insert(0, str(ROOT))
 
 from pasizer import ngspice  # noqa: E402
+from pasizer.spice import environment as jinja_environment  # noqa: E402
 from pasizer.ngspice import SimulationError  # noqa: E402
 
 BUILD = ROOT / "build" / "studies" / "vddl_filter"
@@ -160,10 +159,7 @@ def write_results(rows, version):
 
 def main():
     version = ngspice.version()
-    environment = Environment(
-        loader=FileSystemLoader(STUDY), undefined=StrictUndefined,
-        trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True,
-    )
+    environment = jinja_environment(STUDY)
 
     rows = []
     for variables in cases():
