@@ -4,15 +4,20 @@ Design review
 The plan for ``ook_pa`` was checked twice before design work started. The first
 review found nine faults, most of them shown with short ngspice runs on the
 kit's models, and the plan was changed for each (*Design review of the plan*,
-sections 1 to 9). The tables below keep track of what covers each fault as the
-block is built.
+sections 1 to 9). After the first rise-time PMOS study the plan was changed
+again and the change was reviewed (*Design review of the plan*, "Review of the
+change after the rise-time PMOS study", points 10 to 16). The tables below
+keep track of what covers each fault as the block is built.
 
-So far only the first cell, ``pa_switch``, exists. It contains the NAND, the
-tapered driver with its rise-time PMOS, M1 and M2, and the cascode gate rppd and
-cap_cmim. Its schematic netlist is rendered from a Jinja2 template through the
-one environment with StrictUndefined, its layout is drawn through Magic, and
-``signoff run`` checks drc, lvs and pex in CI. Where a part is not built yet,
-the table names the step of *onenodepasizer architecture*, section "Order of
+So far only the first cell, ``pa_switch``, exists, now in its second revision.
+It contains the NAND, the control stage (a degenerated NMOS driven by VCTRL and
+a PMOS mirror whose output device is the rise-time PMOS), a five-stage driver
+whose first stage is starved by the rise-time PMOS, M1 and M2 drawn with
+fingers, and the cascode gate rppd and cap_cmim. Its schematic netlist is
+rendered from a Jinja2 template through the one environment with
+StrictUndefined, its layout is drawn through Magic, and ``signoff run`` checks
+drc, lvs and pex with rc extraction in CI. Where a part is not built yet, the
+table names the step of *onenodepasizer architecture*, section "Order of
 work", that will bring it.
 
 First review
@@ -73,9 +78,9 @@ First review
      - The VCTRL capacitor is the dominant pole and the sense RC the second.
        The rise-time PMOS is sized for VCTRL between 0.65 V and 0.8 V.
      - Not built yet. Step 3: gain, phase margin and settling of the loop bench
-       from the filter at 0 V and at VDDL, at ss 0 C and ff 85 C. The
-       rise-time PMOS study below finds that no width keeps VCTRL inside
-       0.65 V to 0.8 V at every corner.
+       from the filter at 0 V and at VDDL, at ss 0 C and ff 85 C. The first
+       rise-time PMOS study found that no width keeps VCTRL inside 0.65 V to
+       0.8 V at every corner, which led to points 10 and 11 below.
    * - 5
      - Hold switch did not hold
      - A PMOS at the sense inverter output cannot pass the low level, so the
@@ -85,7 +90,8 @@ First review
      - high
      - The PMOS is driven from an inverter on DATA and holds VCTRL on its
        capacitor, and a second switch holds the filter node. The hold error
-       budget is 15 mV on VCTRL over 1 us at ff 85 C.
+       budget is 2 duty points over a 1 us OFF bit at ff 85 C, which is at
+       least 11 mV on VCTRL at the gain of the control stage study below.
      - Not built yet. Step 5: ook bench at two DATA phases and the
        hold-switch fault.
    * - 6
@@ -236,12 +242,14 @@ rppd contact ends. At this resistance, 50 ns with best-case passives needs about
 drop, to about 20,600 um^2 at 120 mV, so the filter resistance, the VDDL current
 and the area must be settled together.
 
-Rise-time PMOS study
---------------------
+First rise-time PMOS study
+--------------------------
 
-The width of the rise-time PMOS was chosen with ``python3
-studies/rise_pmos/run.py`` (ngspice-45), which writes
-``studies/rise_pmos/results.md``. It runs the ``pa_switch`` schematic with
+The width of the bare rise-time PMOS of the first revision was chosen with
+``python3 studies/rise_pmos/run.py`` as it stood at commit 6c60722
+(ngspice-45). That script and its ``results.md`` have since been replaced by the
+control stage study below, and the figures in this section come from that
+earlier run. It ran the ``pa_switch`` schematic with
 VDD = VDDL = 1.2 V, DATA high, a 2.44 GHz RF_IN and the drain returned to VDD
 through 200 ohm, and sweeps VCTRL in 25 mV steps, then in 5 mV steps around
 25% duty, for five widths at tt, ss and ff, 27 C, and at ss and ff, 0 C and
@@ -293,3 +301,209 @@ Two findings of this run bear on the loop (step 3):
 These runs hold VDDL at 1.2 V and leave out the VDDL filter's drop, the loop
 and any mismatch. They are schematic runs, not extracted ones.
 
+
+Review of the change
+--------------------
+
+Points 10 to 16 of *Design review of the plan* came from the review of the
+change after the first rise-time PMOS study (10 to 14) and from concept runs of
+the whole loop (15 and 16). The second revision of ``pa_switch`` answers the
+points that belong to the cell, and the control stage study below gives the
+figures. Points that belong to the loop stay with step 3 (``duty_loop`` and
+``ook_pa`` on the schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 28 7 26 21
+
+   * - No.
+     - Point
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - Degenerated rise-time PMOS needs VCTRL below the amplifier's floor
+     - With 5 kohm in the source of the 12 um rise-time PMOS, VCTRL at 25% is
+       0.484 V at ss 0 C and 35% needs 0 V, below an NMOS pair's floor of about
+       0.35 V to 0.45 V plus margin.
+     - high
+     - The control stage is referenced to VSS. VCTRL drives an NMOS
+       (4/0.5 um) over 5 kohm of rppd, and a PMOS mirror (8/0.13 um) copies its
+       current into the rise-time PMOS. The duty now rises with VCTRL.
+     - Control stage study: VCTRL at 25% lies between 0.577 V and 0.923 V over
+       the 18 conditions, with at most 1.80 points per 10 mV. The span rule is
+       not met: VCTRL from 20% to 30% leaves the saturation range of a
+       five-transistor amplifier with 50 mV to spare at 13 of 18 conditions,
+       by up to 202 mV at the low end (ff 85 C, 1.2 V) and 132 mV at the high
+       end (ss 0 C, 1.1 V). Listed as ``miss:rise_study:span`` in
+       ``signoff/pending``, with the analysis below.
+   * - 11
+     - PMOS hold switch cannot pass a low VCTRL
+     - At 0.40 V to 0.48 V of VCTRL the hold switch's source-gate voltage is
+       one to two decades below the current a PMOS needs at ss 0 C, so the
+       VCTRL capacitor charges through hundreds of kohm.
+     - high
+     - The VSS-referenced stage puts VCTRL high where the PMOS threshold is
+       high (ss, cold) and low where it is low (ff, hot).
+     - Control stage study: VCTRL at 20% is at least 201 mV above the hold
+       PMOS's constant-current threshold at every condition (least at ff 0 C,
+       1.2 V). The cost in phase margin and the power-up time at ss 0 C come
+       with the loop study in step 3.
+   * - 12
+     - A voltage clamp on VCTRL cannot hold the duty to 35%
+     - The VCTRL for 35% moves by several hundred millivolts between ss 0 C
+       and ff 85 C, so a clamp that works at one corner does nothing at the
+       other.
+     - medium
+     - The clamp acts on the duty, for example through a second comparison of
+       the sense filter with a fixed fraction of VDDL.
+     - Confirmed by the control stage study: VCTRL at 35% runs from 0.710 V
+       (ff 85 C, 1.1 V) to 1.162 V (ss 0 C, 1.2 V). The clamp and its power-up
+       case come with ``duty_loop`` in step 3.
+   * - 13
+     - Unheld reference tap gives a false error at restart
+     - VDDL rises 55 mV to 100 mV when the driver stops in OFF, the tap follows
+       three quarters of it while the filter node is held, and the loop sees 3
+       to 6 duty points of false error.
+     - medium
+     - The tap is held with the filter node by a matched switch and capacitor
+       on the same DATA edges, with matched time constants.
+     - Not built yet (step 3, hold study; step 5, ook bench). The control stage
+       study measures the VDDL load the step comes from: 215 uA to 262 uA at
+       25% duty, of which 39 uA to 60 uA flows in the control branch and stays
+       in OFF.
+   * - 14
+     - Near-settled start without VDDL, and the CI time
+     - The operating point starts VDDL about 55 mV above its loaded value,
+       which at 1.5 to 2.5 points per 10 mV starts a short run 8 to 14 points
+       off. About 88 short runs at 60 s each do not fit in 60 minutes on two
+       cores.
+     - medium
+     - The start table holds VDDL, the tap, the filter node and VCTRL, each
+       loop run checks its first block against the settling criterion, and the
+       run budget is 30 s (90 s for ook).
+     - Not built yet (start table in step 3, benches in steps 5 and 6). The CI
+       time on two cores is measured again with this revision; the README gives
+       the figure and its run.
+   * - 15
+     - Sense inverter misreads a narrow gate pulse
+     - A small sense inverter read 8.3% for 24.3% at G1 at ss 0 C, and one four
+       times wider still read 11.2% for 21.4%.
+     - high
+     - The sense path is sized so that the filter average agrees with the duty
+       at G1 within 1 point at 20%, 25% and 30% at every condition, open loop.
+     - Not built yet (step 3, sense accuracy study). The control stage study
+       runs G1 unloaded, so the sense inverter's load on the last driver stage
+       is not in its figures.
+   * - 16
+     - Three-stage taper passes a runt at ss 0 C
+     - The 1:3:9 taper behind the slowed first stage peaked at 0.82 V for 21.4%
+       duty at ss 0 C.
+     - high
+     - Five stages: the starved first stage, a second stage that turns the
+       ramp into an edge, two sharpening stages and the last stage on VDD, G1
+       in phase with RF_IN.
+     - Control stage study: at 25% every G1 pulse reaches at least 1.23 V (ss
+       85 C, 1.1 V), against 1.08 V, at every condition. The lowest peak at 20%
+       is 1.07 V (ss 0 C, 1.1 V) and at 30% 1.26 V; these two are reported, not
+       judged.
+
+Control stage study
+-------------------
+
+The sizes of the control stage were chosen with ``python3
+studies/rise_pmos/run.py`` (ngspice-45), which writes
+``studies/rise_pmos/results.md``. It runs the ``pa_switch`` schematic with
+DATA high, a 2.44 GHz RF_IN, the drain returned to VDD through 200 ohm and G1
+unloaded, at tt, ss and ff with their passives, at 0, 27 and 85 C, and with
+VDDL at 1.1 V (loaded) and 1.2 V. VCTRL is swept in 20 mV steps from 0.40 V to
+1.20 V and refined in 5 mV steps around 15%, 20%, 25%, 30% and 35%. Four
+control stages were tried with the same driver: the control NMOS at 4 um or
+8 um and the degeneration at about 3, 5 or 7 kohm. The amplifier range comes
+from ``python3 studies/rise_pmos/headroom.py``, which writes
+``studies/rise_pmos/headroom.md``: the saturation-edge output range of a
+five-transistor amplifier (NMOS pair 1/1 um, PMOS mirror 2/1 um, 10 uA tail)
+with its inputs at three quarters of VDDL. Of the three amplifier sizings run
+there it has the widest range.
+
+.. list-table:: Chosen control stage (n4_r5k), figures from the study
+   :header-rows: 1
+
+   * - Condition
+     - VCTRL at 20% (V)
+     - VCTRL at 25% (V)
+     - VCTRL at 30% (V)
+     - Points per 10 mV at 25%
+     - Amplifier range (V)
+   * - tt 27 C, 1.1 V
+     - 0.708
+     - 0.738
+     - 0.789
+     - 1.26
+     - 0.538 to 0.874
+   * - tt 27 C, 1.2 V
+     - 0.698
+     - 0.751
+     - 0.825
+     - 0.78
+     - 0.607 to 0.974
+   * - ss 0 C, 1.1 V
+     - 0.899
+     - 0.921
+     - 0.967
+     - 1.55
+     - 0.474 to 0.885
+   * - ss 0 C, 1.2 V
+     - 0.879
+     - 0.923
+     - 1.000
+     - 0.87
+     - 0.542 to 0.985
+   * - ff 85 C, 1.1 V
+     - 0.537
+     - 0.577
+     - 0.633
+     - 1.01
+     - 0.624 to 0.851
+   * - ff 85 C, 1.2 V
+     - 0.542
+     - 0.594
+     - 0.667
+     - 0.84
+     - 0.694 to 0.951
+
+The chosen stage meets the gain, monotonic, full-swing and threshold rules at
+all 18 conditions, and the gain at VDDL = VDD = 1.2 V is 0.78, 0.87 and 0.84
+points per 10 mV at tt 27 C, ss 0 C and ff 85 C. It misses only the span rule.
+The other three candidates miss it by more, and each misses the gain, the
+threshold or the monotonic rule as well.
+
+The span rule cannot be met by resizing this stage, for two reasons that add:
+
+- The VCTRL a given duty needs moves with the control NMOS's gate-source
+  voltage and with the starving current, and both rise at ss and at cold. At
+  VDDL = 1.1 V, VCTRL at 25% is 0.344 V higher at ss 0 C than at ff 85 C. The
+  control branch carries 58.1 uA there against 39.3 uA, so the rppd drop
+  (286 and 234 ohm per square over 19.2 squares) accounts for 0.142 V and the
+  NMOS's gate-source voltage for the other 0.20 V.
+- The amplifier's floor is its inputs less an NMOS gate-source voltage, so it
+  moves the other way: it is highest at ff 85 C, where VCTRL is lowest. With
+  50 mV at each end the 18 windows only overlap from 0.744 V to 0.795 V.
+
+A larger resistor lowers the gain but lifts the whole span (n4_r7k does not
+reach 20% at ss 0 C, 1.1 V inside the sweep), and a smaller resistor or a wider NMOS lowers the
+span but raises the gain and brings VCTRL at ff within 150 mV of the hold
+PMOS's threshold. The loop amplifier of step 3 therefore needs an output range
+of about 0.49 V to 1.05 V over both VDDL values, which a single NMOS-pair stage
+with its inputs at 0.75 VDDL does not give. A second gain stage with a
+common-source output, or a reference and sense path at a lower common mode,
+are the two ways to look at first. In the assumed amplifier the diode-side pair
+NMOS is itself at or past its saturation edge at the peak gain at most
+conditions at 1.1 V (``headroom.md``, column m1), which the loop's own
+amplifier must also avoid.
+
+Below 20% the duty falls faster than at 25%, by up to about 4 points per
+10 mV between 15% and 20% (ss at 1.1 V), and the pulse vanishes within about
+20 mV below 15%. These runs are schematic runs with ideal
+supplies, no loop and no mismatch.

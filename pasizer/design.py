@@ -15,10 +15,20 @@ SCHEMA = {
     "switch.w1_um": "size",
     "switch.w2_um": "size",
     "switch.l_um": "size",
-    "driver.wn_um": "sizes3",
-    "driver.wp_um": "sizes3",
-    "driver.rise_wp_um": "size",
+    "switch.fingers1": "count",
+    "switch.fingers2": "count",
+    "driver.wn_um": "stages",
+    "driver.wp_um": "stages",
     "driver.l_um": "size",
+    "control.wn_um": "size",
+    "control.ln_um": "size",
+    "control.r_w_um": "size",
+    "control.r_l_um": "size",
+    "control.mirror_wp_um": "size",
+    "control.rise_wp_um": "size",
+    "control.mirror_l_um": "size",
+    "control.c_w_um": "size",
+    "control.c_l_um": "size",
     "nand.wn_um": "size",
     "nand.wp_um": "size",
     "nand.l_um": "size",
@@ -55,11 +65,17 @@ def validate(data):
                 raise PasizerError(f"design file: '{key}' must be a name, not {value!r}")
         elif kind == "size":
             _check_size(key, value)
-        elif kind == "sizes3":
-            if not isinstance(value, list) or len(value) != 3:
-                raise PasizerError(f"design file: '{key}' must list three stage widths")
+        elif kind == "count":
+            if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+                raise PasizerError(f"design file: '{key}' must be a whole number of fingers, not {value!r}")
+        elif kind == "stages":
+            # Stage 1 is inverted by the NAND ahead of it, so an odd count keeps G1 in phase with RF_IN
+            if not isinstance(value, list) or len(value) < 3 or len(value) % 2 == 0:
+                raise PasizerError(f"design file: '{key}' must list an odd number of stage widths, three or more")
             for index, item in enumerate(value):
                 _check_size(f"{key}[{index}]", item)
+    if len(data["driver"]["wn_um"]) != len(data["driver"]["wp_um"]):
+        raise PasizerError("design file: 'driver.wn_um' and 'driver.wp_um' list different numbers of stages")
     check_kit(data["kit"])
     return data
 

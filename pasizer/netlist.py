@@ -15,6 +15,7 @@ def render_cell(cell, design, design_path):
         switch=design["switch"],
         driver=design["driver"],
         nand=design["nand"],
+        control=design["control"],
         cascode_bias=design["cascode_bias"],
     )
 

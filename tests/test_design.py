@@ -18,7 +18,10 @@ def test_committed_design_loads():
     ("design_missing_w2.json", "'switch.w2_um' is missing"),
     ("design_negative_w1.json", "'switch.w1_um' must be positive"),
     ("design_zero_stage.json", "'driver.wn_um[1]' must be positive"),
-    ("design_two_stages.json", "'driver.wp_um' must list three stage widths"),
+    ("design_four_stages.json", "'driver.wn_um' must list an odd number of stage widths"),
+    ("design_unequal_stages.json", "list different numbers of stages"),
+    ("design_half_finger.json", "'switch.fingers1' must be a whole number of fingers"),
+    ("design_missing_control.json", "'control.r_l_um' is missing"),
     ("design_text_size.json", "'cascode_bias.r_l_um' must be a number"),
     ("design_garbled.json", "is not valid JSON"),
     ("design_nokit.json", "kit 'nokit' is not supported"),
@@ -39,6 +42,33 @@ def test_smallest_positive_size_passes(tmp_path):
     path = tmp_path / "design.json"
     path.write_text(json.dumps(data))
     assert design.load(path)["nand"]["wn_um"] == 1e-3
+
+
+@pytest.mark.parametrize("fingers, accepted", [(1, True), (0, False), (True, False)])
+def test_finger_count_limit(tmp_path, fingers, accepted):
+    data = json.loads(design.DEFAULT_PATH.read_text())
+    data["switch"]["fingers2"] = fingers
+    path = tmp_path / "design.json"
+    path.write_text(json.dumps(data))
+    if accepted:
+        assert design.load(path)["switch"]["fingers2"] == fingers
+    else:
+        with pytest.raises(PasizerError, match="whole number of fingers"):
+            design.load(path)
+
+
+@pytest.mark.parametrize("stages, accepted", [(3, True), (7, True), (1, False), (6, False)])
+def test_stage_count_keeps_g1_in_phase(tmp_path, stages, accepted):
+    data = json.loads(design.DEFAULT_PATH.read_text())
+    data["driver"]["wn_um"] = [1.0] * stages
+    data["driver"]["wp_um"] = [2.0] * stages
+    path = tmp_path / "design.json"
+    path.write_text(json.dumps(data))
+    if accepted:
+        assert len(design.load(path)["driver"]["wn_um"]) == stages
+    else:
+        with pytest.raises(PasizerError, match="odd number"):
+            design.load(path)
 
 
 def test_unknown_kit_is_named():

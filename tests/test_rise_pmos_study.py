@@ -11,134 +11,226 @@ spec.loader.exec_module(run)
 T = 400e-12
 
 
-def measures(duty=25.0, start=10e-9, cycles=8, lead_fall=False):
-    """Edges of a clean pulse train at G1, as the deck's RESULT lines would give them."""
-    values = {"g1_max": 1.2, "g1_min": 0.0}
-    offset = T if lead_fall else 0.0
-    for k in range(1, cycles + 2):
-        rise = start + offset + (k - 1) * T
-        values[f"rise{k}"] = rise
-        values[f"fall{k}"] = rise + duty / 100 * T - (T if lead_fall else 0.0)
-    return values
+def point(vctrl, duty, peak=1.25, regular=True, settled=True, static=40e-6, supply=200e-6):
+    return run.Point(vctrl, duty, peak, regular, settled, static, supply)
 
 
-# DUTY
-def test_duty_hand_value():
-    # Rises every period and falls a quarter period later: 25%, not 75% (swapped edges).
-    duty, cycles = run.duty_from_measures(measures(25.0), period=T)
-    assert duty == pytest.approx(25.0, abs=1e-9)
-    assert len(cycles) == 8
+# Duty rises 10 points per 50 mV: 2 points per 10 mV, with the pulse gone below 0.50 V
+SWEEP = [point(0.45, 0.0, peak=0.4), point(0.50, 10.0), point(0.55, 20.0), point(0.60, 30.0), point(0.65, 40.0)]
 
 
-def test_duty_window_starting_high():
-    # The first edge after the window start is a fall; it must not pair with the first rise.
-    duty, _ = run.duty_from_measures(measures(30.0, lead_fall=True), period=T)
-    assert duty == pytest.approx(30.0, abs=1e-9)
+# READING A POINT
+def test_point_from_an_ideal_pulse(tmp_path):
+    rows = []
+    for k in range(4000):
+        t = k * 1e-12
+        phase = t % T
+        rows.append(f"{t} {1.2 if 10e-12 <= phase < 110e-12 else 0.0}")
+    path = tmp_path / "g1.txt"
+    path.write_text("\n".join(rows))
+    read = run.read_point(path, 0.7, 40e-6, 200e-6, period=T)
+    assert read.duty == pytest.approx(25.0, abs=0.1)
+    assert read.vctrl == 0.7 and read.regular
 
 
-def test_gate_low_is_zero_and_high_is_hundred():
-    low = {"g1_max": 0.5, "g1_min": 0.0}
-    high = {"g1_max": 1.2, "g1_min": 0.7}
-    assert run.duty_from_measures(low, period=T) == (0.0, [])
-    assert run.duty_from_measures(high, period=T) == (100.0, [])
+def test_point_from_a_vanished_pulse(tmp_path):
+    path = tmp_path / "g1.txt"
+    path.write_text("\n".join(f"{k * 1e-12} {0.3 if (k // 100) % 4 == 0 else 0.0}" for k in range(4000)))
+    read = run.read_point(path, 0.5, 40e-6, 200e-6, period=T)
+    assert read.duty == 0.0
+    assert read.lowest_peak == pytest.approx(0.3)
 
 
-def test_gate_level_missing():
-    values = measures()
-    values["g1_min"] = None
-    with pytest.raises(run.SimulationError, match="g1_min"):
-        run.duty_from_measures(values, period=T)
-    del values["g1_min"]
-    with pytest.raises(run.SimulationError, match="g1_min"):
-        run.duty_from_measures(values, period=T)
+def test_point_from_a_garbled_file_fails(tmp_path):
+    path = tmp_path / "g1.txt"
+    path.write_text("0 0.1\n1e-12 oops\n")
+    with pytest.raises(run.SimulationError, match="not numeric"):
+        run.read_point(path, 0.5, 40e-6, 200e-6, period=T)
 
 
-def test_edge_missing_while_crossing():
-    values = measures()
-    values["fall4"] = None
-    with pytest.raises(run.SimulationError, match="fall4"):
-        run.duty_from_measures(values, period=T)
+# CROSSINGS AND GAIN
+def test_crossing_hand_values_in_both_orders():
+    assert run.crossing(SWEEP, 25.0) == pytest.approx(0.575)
+    assert run.crossing(list(reversed(SWEEP)), 25.0) == pytest.approx(0.575)
+    assert run.crossing(SWEEP, 15.0) == pytest.approx(0.525)
 
 
-def test_rises_not_one_period_apart():
-    values = measures()
-    for k in range(5, 10):
-        values[f"rise{k}"] += 0.02 * T
-        values[f"fall{k}"] += 0.02 * T
-    with pytest.raises(run.SimulationError, match="one period"):
-        run.duty_from_measures(values, period=T)
+def test_gain_hand_value():
+    assert run.gain_at(SWEEP) == pytest.approx(2.0)
+    assert run.gain_at(list(reversed(SWEEP))) == pytest.approx(2.0)
 
 
-def test_no_fall_between_rises():
-    values = measures()
-    # Cycle 3 loses its fall: the next fall after rise3 comes after rise4.
-    values["fall3"] = values["rise4"] + 0.1 * T
-    with pytest.raises(run.SimulationError, match="no fall"):
-        run.duty_from_measures(values, period=T)
+def test_target_reached_only_from_a_vanished_pulse():
+    sweep = [point(0.50, 0.0, peak=0.4), point(0.55, 20.0), point(0.60, 30.0)]
+    assert run.crossing(sweep, 15.0) is None
+    assert run.crossing(sweep, 25.0) == pytest.approx(0.575)
 
 
-@pytest.mark.parametrize("step, settled", [(0.49, True), (0.51, False)])
-def test_settling_spread(step, settled):
-    values = measures()
-    values["fall8"] += step / 100 * T
-    if settled:
-        run.duty_from_measures(values, period=T)
-    else:
-        with pytest.raises(run.SimulationError, match="not settled"):
-            run.duty_from_measures(values, period=T)
+def test_target_not_reached():
+    assert run.crossing(SWEEP, 45.0) is None
+    assert run.gain_at(SWEEP, 45.0) is None
 
 
-# CROSSING
-POINTS = [(0.60, 40.0), (0.65, 30.0), (0.70, 20.0), (0.75, 0.0)]
-
-
-def test_crossing_hand_value_in_both_orders():
-    assert run.crossing(POINTS) == pytest.approx(0.675)
-    assert run.crossing(list(reversed(POINTS))) == pytest.approx(0.675)
-
-
-def test_crossing_not_reached():
-    assert run.crossing([(0.6, 40.0), (0.7, 30.0)]) is None
-    assert run.crossing([(0.6, 20.0), (0.7, 10.0)]) is None
-
-
-def test_crossing_rising_duty_fails():
-    with pytest.raises(run.SimulationError, match="rises"):
-        run.crossing([(0.6, 20.0), (0.7, 30.0)])
-
-
-def test_crossing_one_point_fails():
+def test_one_point_fails():
     with pytest.raises(run.SimulationError, match="two points"):
-        run.crossing([(0.6, 20.0)])
+        run.crossing([point(0.5, 20.0)], 25.0)
 
 
-def test_slope():
-    assert run.slope_at(POINTS) == pytest.approx(2.0)
+def test_currents_interpolated_at_25():
+    sweep = [point(0.55, 20.0, static=40e-6), point(0.60, 30.0, static=50e-6)]
+    assert run.current_at(sweep, 25.0, "static") == pytest.approx(45e-6)
 
 
-# WINDOW AND CHOICE
-@pytest.mark.parametrize("values, sign", [
-    ([0.651, 0.75], 1), ([0.649, 0.75], -1), ([0.70, 0.799], 1), ([0.70, 0.801], -1),
-])
-def test_window_margin_just_past_each_edge(values, sign):
-    assert run.window_margin(values) * sign > 0
-    assert run.window_margin(list(reversed(values))) == run.window_margin(values)
+# MONOTONIC
+def test_monotonic_sweep_passes():
+    assert run.monotonic(SWEEP, 15.0, 35.0) == (True, pytest.approx(-10.0))
 
 
-def test_window_margin_missing_crossing():
-    assert run.window_margin([0.7, None]) is None
-    assert run.window_margin([]) is None
+@pytest.mark.parametrize("fall, ok", [(0.19, True), (0.21, False)])
+def test_fall_just_past_the_tolerance(fall, ok):
+    sweep = SWEEP[:3] + [point(0.57, 20.0 - fall)] + SWEEP[3:]
+    assert run.monotonic(sweep, 15.0, 35.0)[0] is ok
+    assert run.monotonic(list(reversed(sweep)), 15.0, 35.0)[0] is ok
 
 
-def test_best_width_both_orders():
-    assert run.best_width({8.0: 0.01, 12.0: 0.03}) == 12.0
-    assert run.best_width({12.0: 0.03, 8.0: 0.01}) == 12.0
-    assert run.best_width({8.0: 0.03, 12.0: 0.01}) == 8.0
-    assert run.best_width({8.0: -0.02, 12.0: None}) == 8.0
-    assert run.best_width({8.0: None}) is None
+def test_irregular_pulses_inside_the_range_fail():
+    sweep = SWEEP[:2] + [point(0.55, 20.0, regular=False)] + SWEEP[3:]
+    assert run.monotonic(sweep, 15.0, 35.0)[0] is False
 
 
-def test_refinement_inside_bracket():
-    assert run.refinement(POINTS, step=0.01) == pytest.approx([0.66, 0.67, 0.68, 0.69])
-    assert run.refinement(list(reversed(POINTS)), step=0.01) == pytest.approx([0.66, 0.67, 0.68, 0.69])
-    assert run.refinement([(0.6, 40.0), (0.7, 30.0)]) == []
+def test_range_not_reached_from_a_pulse_fails():
+    sweep = [point(0.50, 0.0, peak=0.4), point(0.55, 20.0), point(0.60, 30.0), point(0.65, 40.0)]
+    assert run.monotonic(sweep, 15.0, 35.0)[0] is False
+
+
+def test_range_top_not_reached_fails():
+    assert run.monotonic(SWEEP[:4], 15.0, 35.0)[0] is False
+
+
+# REFINEMENT
+def test_refinement_inside_each_bracket():
+    added = run.refinement(SWEEP, targets=(25.0,), step=0.01)
+    assert added == pytest.approx([0.56, 0.57, 0.58, 0.59])
+    assert run.refinement(list(reversed(SWEEP)), targets=(25.0,), step=0.01) == added
+    assert run.refinement(SWEEP, targets=(45.0,), step=0.01) == []
+
+
+def test_refinement_skips_points_already_run():
+    sweep = SWEEP + [point(0.57, 24.0)]
+    assert 0.57 not in run.refinement(sweep, targets=(25.0,), step=0.01)
+
+
+# RULES
+LIMITS = (0.40, 0.80)  # amplifier range
+
+
+def test_all_rules_met():
+    # 1.9 points per 10 mV around 25%
+    gentle = SWEEP[:2] + [point(0.55, 20.0), point(0.60, 29.5), point(0.65, 40.0)]
+    assert all(run.judge(gentle, LIMITS, threshold=0.30)[1].values())
+    figures, _ = run.judge(SWEEP, LIMITS, threshold=0.30)
+    assert figures["span_low"] == pytest.approx(0.55 - 0.45)
+    assert figures["span_high"] == pytest.approx(0.75 - 0.60)
+    assert figures["overdrive"] == pytest.approx(0.55 - 0.30 - 0.15)
+
+
+@pytest.mark.parametrize("limits, ok", [((0.499, 0.80), True), ((0.501, 0.80), False),
+                                        ((0.40, 0.651), True), ((0.40, 0.649), False)])
+def test_span_just_past_each_end(limits, ok):
+    assert run.judge(SWEEP, limits, threshold=0.30)[1]["span"] is ok
+
+
+@pytest.mark.parametrize("threshold, ok", [(0.399, True), (0.401, False)])
+def test_overdrive_just_past_the_limit(threshold, ok):
+    assert run.judge(SWEEP, LIMITS, threshold)[1]["threshold"] is ok
+
+
+@pytest.mark.parametrize("step, ok", [(9.99, True), (10.01, False)])
+def test_gain_just_past_the_limit(step, ok):
+    sweep = [point(0.50, 10.0), point(0.55, 20.0), point(0.60, 20.0 + step), point(0.65, 40.0)]
+    assert run.judge(sweep, LIMITS, 0.30)[1]["gain"] is ok
+
+
+@pytest.mark.parametrize("peak, ok", [(1.081, True), (1.079, False)])
+def test_swing_just_past_the_limit(peak, ok):
+    sweep = [point(0.50, 10.0), point(0.55, 20.0, peak=peak), point(0.60, 30.0), point(0.65, 40.0)]
+    assert run.judge(sweep, LIMITS, 0.30)[1]["swing"] is ok
+
+
+# CHOICE
+def test_choice_fewest_rules_before_fewest_misses_in_both_orders():
+    # "a" misses only the span rule, at more conditions; "b" misses the gain rule as well
+    scores = {"a": (1, 13, -0.20), "b": (2, 12, -0.28)}
+    assert run.choose(scores) == "a"
+    assert run.choose(dict(reversed(list(scores.items())))) == "a"
+
+
+def test_choice_fewest_misses_then_margin_in_both_orders():
+    scores = {"a": (1, 5, 0.05), "b": (1, 4, -0.10)}
+    assert run.choose(scores) == "b"
+    assert run.choose(dict(reversed(list(scores.items())))) == "b"
+    scores = {"a": (1, 4, -0.05), "b": (1, 4, -0.10)}
+    assert run.choose(scores) == "a"
+    assert run.choose(dict(reversed(list(scores.items())))) == "a"
+
+
+def test_choice_ranks_a_missing_margin_last():
+    assert run.choose({"a": (1, 3, None), "b": (1, 3, -0.2)}) == "b"
+    assert run.choose({"b": (1, 3, -0.2), "a": (1, 3, None)}) == "b"
+
+
+def test_choice_with_no_candidate_fails():
+    with pytest.raises(run.PasizerError, match="no candidate"):
+        run.choose({})
+
+
+def test_score_counts_rules_and_misses():
+    rows = [(("tt", 27, 1.1), ({"span_low": 0.01, "span_high": -0.02}, {"gain": True, "span": False})),
+            (("ss", 0, 1.1), ({"span_low": -0.03, "span_high": 0.02}, {"gain": False, "span": False}))]
+    assert run.score(rows) == (2, 3, pytest.approx(-0.03))
+
+
+def test_least_margin_picks_the_smallest_end():
+    rows = [({"span_low": 0.02, "span_high": -0.01}, {}), ({"span_low": 0.05, "span_high": 0.04}, {})]
+    assert run.least_margin(rows) == pytest.approx(-0.01)
+    assert run.least_margin(list(reversed(rows))) == pytest.approx(-0.01)
+    assert run.least_margin(rows + [({"span_low": None, "span_high": None}, {})]) is None
+
+
+# CURRENT SELF-CHECK
+CONTROL = {"r_l_um": 9.6, "r_w_um": 0.5}  # 4992 ohm at 260 ohm per square
+WINDOW = run.TSTOP - run.CHECK_START
+
+
+def check_figures(supply=200e-6, integrated=200e-6, static=48e-6, across=48e-6 * 4992):
+    return {"supply0": -supply, "charge_start0": 1000.0, "charge_stop0": 1000.0 + integrated * WINDOW * 1e15,
+            "static0": static, "degeneration0": across}
+
+
+def test_current_check_passes_on_agreeing_figures():
+    assert run.judge_current_check(check_figures(), CONTROL, "res_typ") == []
+
+
+@pytest.mark.parametrize("integrated, ok", [(200e-6 * 1.0099, True), (200e-6 * 1.0101, False),
+                                            (200e-6 * 0.9901, True), (200e-6 * 0.9899, False)])
+def test_supply_current_just_past_the_tolerance(integrated, ok):
+    assert (run.judge_current_check(check_figures(integrated=integrated), CONTROL, "res_typ") == []) is ok
+
+
+@pytest.mark.parametrize("scale, ok", [(1.099, True), (1.101, False), (0.901, True), (0.899, False)])
+def test_control_current_just_past_the_tolerance(scale, ok):
+    figures = check_figures(across=48e-6 * 4992 * scale)
+    assert (run.judge_current_check(figures, CONTROL, "res_typ") == []) is ok
+
+
+def test_current_check_catches_a_factor_of_two_and_a_swapped_sign():
+    assert run.judge_current_check(check_figures(supply=400e-6), CONTROL, "res_typ")
+    assert run.judge_current_check(check_figures(supply=-200e-6, integrated=-200e-6), CONTROL, "res_typ")
+    assert run.judge_current_check(check_figures(across=48e-6 * 4992 * 2), CONTROL, "res_typ")
+
+
+def test_hand_resistance_follows_the_passives():
+    assert run.hand_degeneration(CONTROL, "res_typ") == pytest.approx(4992.0)
+    assert run.hand_degeneration(CONTROL, "res_wcs") > run.hand_degeneration(CONTROL, "res_typ")
+    with pytest.raises(KeyError):
+        run.hand_degeneration(CONTROL, "res_nokit")

@@ -17,6 +17,7 @@ def _cell_variables():
         "switch": data["switch"],
         "driver": data["driver"],
         "nand": data["nand"],
+        "control": data["control"],
         "cascode_bias": data["cascode_bias"],
     }
 

@@ -9,6 +9,8 @@ from pasizer.layout import magfile
 from pasizer.spice import parse_subckt, render, value_um
 
 CELL = "pa_switch"
+OUTPUT = "PA_OUT"
+GROUND = "VSS"
 
 # PLACEMENT AND ROUTING RULES, um
 DEVICE_GAP = 1.2         # between drawn extents of neighbouring devices
@@ -21,15 +23,23 @@ STRAP = 0.2              # metal2 vertical width
 VIA = 0.2                # drawn via2 square; Magic derives the cut and the border
 VIA_EXTEND = 0.15        # metal beyond the via centre, for the directional enclosure
 CAP_GAP = 4.0
+CAP_TERMINALS = 2.5      # bottom-plate tab to top-plate island, centre to centre
 GUARD_Y = 0.9            # gate end to guard ring centre
 GATE_DROP = 0.35         # gate contact pad to the centre of its via1
 PAD_EXTEND = 0.3         # drain and source metal1 pads lengthened by this
 
-WIDE_NETS = ("VSS", "VDD", "VDDL", "PA_OUT", "X")
+# SWITCH PAIR, um
+FINGER_GRID = 0.005      # Magic's internal grid
+FINGER_MIN = 0.6         # the kit generator stops making room for source and drain vias under 0.58
+FINGER_STRAP = 0.26      # metal2 over each source and drain column
+BAR_GAP = 0.5            # top of the switch devices to the first bar
+BAR_SPACE = 0.6          # between bars, past the wide-metal rule
+SHARED_WIDTH = 2.5       # metal3 bar on the node between the switch and the cascode
+BAR_WIDTH = 2.5          # metal3 bars on the output and on ground, six via2 cuts a column
+BAR_OVERHANG = 0.3       # bar beyond its outer columns
+VIA_INSET = 0.1          # via2 column ends inside its bar
 
-# Row order from the NAND to the output pair, so each stage sits next to the one it drives
-ROW = ["XMPA", "XMPB", "XMNA", "XMNB", "XMPR", "XMP1", "XMN1", "XMP2", "XMN2",
-       "XMP3", "XMN3", "XM1", "XM2", "XRCG"]
+WIDE_NETS = ("VSS", "VDD", "VDDL")
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
@@ -38,19 +48,99 @@ def _um(value):
     return f"{round(value / 0.005) * 0.005:.3f}um"
 
 
-def generator_params(device):
+def _size(device, key):
+    if key not in device["params"]:
+        raise PasizerError(f"{device['name']}: no {key} in the netlist")
+    return value_um(device["params"][key])
+
+
+def fingers(device):
+    """Finger count and the width of one finger; the netlist's w is the total over ng fingers."""
+    text = device["params"].get("ng", "1")
+    try:
+        count = int(text)
+    except ValueError:
+        raise PasizerError(f"{device['name']}: ng={text} is not a whole number of fingers") from None
+    if count < 1:
+        raise PasizerError(f"{device['name']}: ng={text} must be at least 1")
+    # Rounding to the grid moves a finger of at least FINGER_MIN by under 0.5%, inside the lvs bar of 1%
+    width = _size(device, "w") / count
+    if width < FINGER_MIN - 1e-9:
+        raise PasizerError(f"{device['name']}: fingers of {width:.3f} um are under the {FINGER_MIN} um the layout draws")
+    return count, round(width / FINGER_GRID) * FINGER_GRID
+
+
+def generator_params(device, fingered=False):
     p = device["params"]
     if device["model"] in MOS:
+        if fingered:
+            count, width = fingers(device)
+            # The generator joins the gates with its own metal bar below the fingers
+            return (f"w {width:.3f} l {_size(device, 'l')} nf {count} guard 1 conn_gates 1 topc 0 botc 1 "
+                    f"viasrc 100 viadrn 100 viagate 100 viagl 100 set_y_to_guard {GUARD_Y}")
         if p.get("ng", "1") != "1":
-            raise PasizerError(f"{device['name']}: the layout draws single-finger devices only")
+            raise PasizerError(f"{device['name']}: only the switch pair is drawn with fingers")
         # The guard ring is pushed out to leave room for the gate's own via below the device
-        return (f"w {value_um(p['w'])} l {value_um(p['l'])} nf 1 guard 1 topc 0 botc 1 "
+        return (f"w {_size(device, 'w')} l {_size(device, 'l')} nf 1 guard 1 topc 0 botc 1 "
                 f"viasrc 100 viadrn 100 viagate 0 viagl 100 set_y_to_guard {GUARD_Y}")
     if device["model"] == "rppd":
-        return f"w {value_um(p['w'])} l {value_um(p['l'])} bar 0 guard 1 viagl 100"
+        return f"w {_size(device, 'w')} l {_size(device, 'l')} bar 0 guard 1 viagl 100"
     if device["model"] == "cap_cmim":
-        return f"w {value_um(p['w'])} l {value_um(p['l'])}"
+        return f"w {_size(device, 'w')} l {_size(device, 'l')}"
     raise PasizerError(f"{device['name']}: no generator for {device['model']}")
+
+
+# ROW ORDER
+def arrange(cell):
+    """Row order from the wiring of the netlist, with the MIM capacitors kept apart.
+
+    The driver is the chain of inverters that ends on the switch gate, and the switch pair closes the row.
+    Other devices keep their netlist order, ahead of the driver if the netlist has them before it.
+    """
+    devices = cell["devices"]
+    if OUTPUT not in cell["ports"] or GROUND not in cell["ports"]:
+        raise PasizerError(f"the cell needs ports {OUTPUT} and {GROUND}")
+    caps = [device for device in devices if device["model"] == "cap_cmim"]
+    mos = [device for device in devices if device["model"] in MOS]
+
+    # SWITCH PAIR
+    cascode = _only([d for d in mos if d["nodes"][0] == OUTPUT], f"transistor with its drain on {OUTPUT}")
+    shared = cascode["nodes"][2]
+    switch = _only([d for d in mos if d["nodes"][0] == shared and d is not cascode],
+                   f"transistor with its drain on {shared}, the cascode source")
+    if switch["nodes"][2] != GROUND:
+        raise PasizerError(f"{switch['name']}: the switch source must be {GROUND}")
+    for net, owners in ((OUTPUT, [cascode]), (shared, [cascode, switch])):
+        others = [d["name"] for d in devices if net in d["nodes"] and d not in owners]
+        if others:
+            raise PasizerError(f"{', '.join(others)} on {net}: the switch pair's own wiring reaches no other device")
+
+    # DRIVER
+    stages = []
+    net = switch["nodes"][1]
+    seen = set()
+    while net not in seen:
+        seen.add(net)
+        drivers = [d for d in mos if d["nodes"][0] == net]
+        if sorted(d["model"] for d in drivers) != sorted(MOS) or drivers[0]["nodes"][1] != drivers[1]["nodes"][1]:
+            break
+        stages[:0] = drivers
+        net = drivers[0]["nodes"][1]
+    if not stages:
+        raise PasizerError(f"no inverter drives {switch['nodes'][1]}, the switch gate")
+
+    first = min(devices.index(d) for d in stages)
+    taken = {d["name"] for d in stages + caps + [switch, cascode]}
+    before = [d for d in devices[:first] if d["name"] not in taken]
+    after = [d for d in devices[first:] if d["name"] not in taken]
+    row = [d["name"] for d in before + stages + after] + [switch["name"], cascode["name"]]
+    return {"row": row, "switch": (switch["name"], cascode["name"]), "caps": [d["name"] for d in caps]}
+
+
+def _only(found, what):
+    if len(found) != 1:
+        raise PasizerError(f"expected one {what}, found {len(found)}")
+    return found[0]
 
 
 # DEVICE PROBE
@@ -164,6 +254,51 @@ def terminals(device, shape):
     raise PasizerError(f"{device['name']}: no terminal rule for {device['model']}")
 
 
+def _diffusion(device, shape):
+    diffusion = [rect for layer in ("ndiff", "pdiff") for rect in shape["rects"].get(layer, [])]
+    if not diffusion:
+        raise PasizerError(f"{device['name']}: generator drew no diffusion")
+    return (min(rect[0] for rect in diffusion), min(rect[1] for rect in diffusion),
+            max(rect[2] for rect in diffusion), max(rect[3] for rect in diffusion))
+
+
+def finger_columns(device, shape):
+    """Source and drain via columns of a fingered transistor, left to right, as (net, x, y)."""
+    left, low, right, high = _diffusion(device, shape)
+    found = sorted(box for box in _clusters(shape)
+                   if left <= (box[0] + box[2]) / 2 <= right and low <= (box[1] + box[3]) / 2 <= high)
+    count, _ = fingers(device)
+    if len(found) != count + 1:
+        raise PasizerError(f"{device['name']}: {len(found)} via columns for {count} fingers")
+
+    # The generator puts the first drain on the left and alternates from there
+    label = shape["labels"].get("D0", shape["labels"].get("D"))
+    if label is None or not found[0][0] <= label[1] <= found[0][2]:
+        raise PasizerError(f"{device['name']}: the first via column is not the drain")
+    drain, _, source, _ = device["nodes"]
+    return [(drain if index % 2 == 0 else source, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+            for index, box in enumerate(found)]
+
+
+def switch_terminals(device, shape):
+    """Gate and bulk attach points of a fingered transistor, in the form of terminals()."""
+    _, gate, _, bulk = device["nodes"]
+    bottom = _diffusion(device, shape)[1]
+    # Magic keeps the metal2 over a via1 in the via layer, so the two are merged to find the bar
+    metal2 = shape["rects"].get("metal2", []) + shape["rects"].get("via1", [])
+    bars = [box for box in magfile.merge(metal2) if box[3] < bottom]
+    if len(bars) != 1:
+        raise PasizerError(f"{device['name']}: expected one gate bar below the fingers, found {len(bars)}")
+    bar = bars[0]
+    # The strap leaves from the gate via nearest the middle and ends inside its pad, which leaves no notch
+    vias = [box for box in _clusters(shape) if box[3] < bottom]
+    middle = (bar[0] + bar[2]) / 2
+    x = min(((box[0] + box[2]) / 2 for box in vias), key=lambda centre: abs(centre - middle))
+    ring = min(_clusters(shape), key=lambda item: item[0])
+    return [(gate, x, bar[3] - VIA_EXTEND, "down", []),
+            (bulk, (ring[0] + ring[2]) / 2, (ring[1] + ring[3]) / 2, "up", [])]
+
+
 # GEOMETRY
 class Drawing:
     def __init__(self):
@@ -195,80 +330,61 @@ def _tracks(nets, start, upward):
 
 def plan(cell, shapes):
     devices = {device["name"]: device for device in cell["devices"]}
-    missing = set(devices) - set(ROW) - {name for name, d in devices.items() if d["model"] == "cap_cmim"}
-    if missing:
-        raise PasizerError(f"the layout has no place for {', '.join(sorted(missing))}")
-    caps = [d for d in cell["devices"] if d["model"] == "cap_cmim"]
-    if len(caps) != 1:
-        raise PasizerError("the layout expects one cascode decoupling capacitor")
+    arrangement = arrange(cell)
+    row = arrangement["row"]
+    pair = arrangement["switch"]
+    caps = [devices[name] for name in arrangement["caps"]]
 
-    # Terminal sides decide which nets need a jumper between the channels
-    local = {name: terminals(devices[name], shapes[name]) for name in ROW}
-    top_nets = {t[0] for name in ROW for t in local[name] if t[3] == "up"}
-    bottom_nets = {t[0] for name in ROW for t in local[name] if t[3] == "down"}
-    jumper_nets = top_nets & bottom_nets
-    jumper_after = {}
-    for net in sorted(jumper_nets):
-        last = max(index for index, name in enumerate(ROW) for t in local[name] if t[0] == net and t[3] == "up")
-        jumper_after.setdefault(last, []).append(net)
+    local = {}
+    for name in row:
+        if name in pair:
+            local[name] = switch_terminals(devices[name], shapes[name])
+        else:
+            local[name] = terminals(devices[name], shapes[name])
+    jumper_after = _jumper_gaps(row, local, caps, row.index(pair[0]) - 1)
 
     # PLACEMENT
     drawing = Drawing()
     placed = []
     attach = []
     jumper_x = {}
+    origins = {}
     cursor = 0.0
-    for index, name in enumerate(ROW):
+    for index, name in enumerate(row):
+        for net in jumper_after.get(index - 1, []):
+            jumper_x[net] = cursor + JUMPER_PITCH / 2 - DEVICE_GAP / 2
+            cursor += JUMPER_PITCH
         shape = shapes[name]
         origin_x = cursor - shape["bbox"][0]
         origin_y = -shape["bbox"][1]
+        origins[name] = (origin_x, origin_y)
         placed.append({"name": name, "generator": devices[name]["model"],
-                       "params": generator_params(devices[name]),
+                       "params": generator_params(devices[name], fingered=name in pair),
                        "box": f"{_um(origin_x + shape['fixed'][0])} {_um(origin_y + shape['fixed'][1])}"})
         for net, x, y, direction, extra in local[name]:
             attach.append((net, origin_x + x, origin_y + y, direction))
             for layer, box in extra:
                 drawing.rect(layer, origin_x + box[0], origin_y + box[1], origin_x + box[2], origin_y + box[3])
         cursor = origin_x + shape["bbox"][2] + DEVICE_GAP
-        for net in jumper_after.get(index, []):
-            jumper_x[net] = cursor + JUMPER_PITCH / 2 - DEVICE_GAP / 2
-            cursor += JUMPER_PITCH
-    row_top = max(shapes[name]["bbox"][3] - shapes[name]["bbox"][1] for name in ROW)
-    row_right = cursor - DEVICE_GAP
+    row_top = max(shapes[name]["bbox"][3] - shapes[name]["bbox"][1] for name in row)
+    row_left = min([0.0] + [x - JUMPER_PITCH / 2 for x in jumper_x.values()])
 
-    # Cascode decoupling capacitor beyond the row, its two terminals brought down to metal2
-    cap = caps[0]
-    cap_shape = shapes[cap["name"]]
-    plate = magfile.merge(cap_shape["rects"]["metal5"])[0]
-    cap_x = row_right + CAP_GAP - plate[0]
-    cap_y = row_top / 2 - (plate[1] + plate[3]) / 2
-    placed.append({"name": cap["name"], "generator": "cap_cmim", "params": generator_params(cap),
-                   "box": f"{_um(cap_x + cap_shape['fixed'][0])} {_um(cap_y + cap_shape['fixed'][1])}"})
-    plate_left = cap_x + plate[0]
-    mim = magfile.merge(cap_shape["rects"]["mimcapcontact"])[0]
-    top_net, bottom_net = cap["nodes"]
+    # SWITCH PAIR
+    bars, bars_top = _switch_bars(drawing, [devices[name] for name in pair], shapes, origins)
 
-    # bottom plate: a Metal5 tab and a stack down to Metal2
-    tab_y = row_top / 2 + 2.0
-    drawing.rect("metal5", plate_left - 1.6, tab_y - 0.5, plate_left + 0.2, tab_y + 0.5)
-    _stack(drawing, plate_left - 0.8, tab_y, top=False)
-    attach.append((bottom_net, plate_left - 0.8, tab_y, "up"))
-
-    # top plate: TopMetal1 strap to a Metal5 island beside the plate
-    island_x = plate_left - 1.8
-    island_y = row_top / 2 - 3.0
-    if island_y - 1.0 < cap_y + mim[1] + 0.5:
-        raise PasizerError("the decoupling capacitor is too short for its top-plate strap")
-    drawing.rect("metal5", island_x - 1.0, island_y - 1.0, island_x + 1.0, island_y + 1.0)
-    drawing.rect("metal6", island_x - 1.0, island_y - 1.0, cap_x + mim[0] + 2.0, island_y + 1.0)
-    drawing.square("via5", island_x, island_y, 1.2)
-    _stack(drawing, island_x, island_y, top=False)
-    attach.append((top_net, island_x, island_y, "down"))
+    # CAPACITORS
+    # They go beyond the NAND end, because the switch pair holds the output edge
+    edge = row_left - CAP_GAP
+    for cap in caps:
+        entry, cap_attach, edge = _place_cap(drawing, cap, shapes[cap["name"]], edge, row_top / 2)
+        placed.append(entry)
+        attach.extend(cap_attach)
+        edge -= CAP_GAP
 
     # CHANNELS
     nets_up = sorted({a[0] for a in attach if a[3] == "up"} | set(jumper_x), key=_net_order)
     nets_down = sorted({a[0] for a in attach if a[3] == "down"} | set(jumper_x), key=_net_order)
-    top = _tracks(nets_up, row_top + CHANNEL_GAP, upward=True)
+    top = _tracks(nets_up, max(row_top, bars_top) + CHANNEL_GAP, upward=True)
     bottom = _tracks(nets_down, -CHANNEL_GAP, upward=False)
 
     spans = {}
@@ -287,8 +403,18 @@ def plan(cell, shapes):
         spans.setdefault((net, "up"), []).append(x)
         spans.setdefault((net, "down"), []).append(x)
 
+    # The ground bar rises into the ground track, the first one above the row
+    left, right, low, _ = bars[GROUND]
+    drawing.rect("metal3", left, low, right, top[GROUND][0] + top[GROUND][1] / 2)
+
+    # PORTS
     ports = cell["ports"]
     labelled = set()
+    for net in (GROUND, OUTPUT):
+        left, right, low, high = bars[net]
+        x = right - 0.3 if net == OUTPUT else left + 0.3
+        drawing.label(net, "metal3", x, (low + high) / 2, ports.index(net) + 1)
+        labelled.add(net)
     for (net, direction), xs in sorted(spans.items()):
         track_y, width = (top if direction == "up" else bottom)[net]
         left = min(xs) - 0.4
@@ -302,11 +428,113 @@ def plan(cell, shapes):
     return {"devices": placed, "paints": drawing.paints, "labels": drawing.labels}
 
 
+def _jumper_gaps(row, local, caps, last_gap):
+    """Jumper gap for each net that needs both channels, keyed by the row index it follows.
+
+    Gap -1 lies between the capacitors and the row. The gap chosen lengthens the two tracks least,
+    and none lies past last_gap, so that the switch pair keeps its output side free.
+    """
+    sides = {}
+    for index, name in enumerate(row):
+        for net, _, _, direction, _ in local[name]:
+            sides.setdefault(net, {"up": [], "down": []})[direction].append(index)
+    for cap in caps:
+        top_net, bottom_net = cap["nodes"]
+        sides.setdefault(top_net, {"up": [], "down": []})["down"].append(-1)
+        sides.setdefault(bottom_net, {"up": [], "down": []})["up"].append(-1)
+
+    gaps = {}
+    for net, side in sorted(sides.items()):
+        if side["up"] and side["down"]:
+            best = min(range(-1, last_gap + 1), key=lambda gap: (_extension(side, gap), -gap))
+            gaps.setdefault(best, []).append(net)
+    return gaps
+
+
+def _extension(side, gap):
+    """How far, in row places, the two tracks of a net must grow to reach a jumper in this gap."""
+    middle = gap + 0.5
+    return sum(max(min(found) - middle, 0, middle - max(found)) for found in side.values())
+
+
+def _switch_bars(drawing, pair, shapes, origins):
+    """Metal3 bars over the switch pair: the shared node low, ground and output above it.
+
+    Returns each bar as (left, right, bottom, top) and the top of the highest bar.
+    """
+    shared = pair[0]["nodes"][0]
+    columns = []
+    edges = []
+    top = 0.0
+    for device in pair:
+        shape = shapes[device["name"]]
+        origin_x, origin_y = origins[device["name"]]
+        top = max(top, origin_y + shape["bbox"][3])
+        edges.append((origin_x + shape["bbox"][0], origin_x + shape["bbox"][2]))
+        columns += [(net, origin_x + x, origin_y + y) for net, x, y in finger_columns(device, shape)]
+
+    levels = {shared: (top + BAR_GAP, top + BAR_GAP + SHARED_WIDTH)}
+    upper = levels[shared][1] + BAR_SPACE
+    bars = {}
+    for net in (shared, GROUND, OUTPUT):
+        xs = [x for name, x, _ in columns if name == net]
+        low, high = levels.get(net, (upper, upper + BAR_WIDTH))
+        bars[net] = (min(xs) - BAR_OVERHANG, max(xs) + BAR_OVERHANG, low, high)
+    # The output bar runs on to the cell edge, where the pin is, and the ground bar widens over the switch
+    left, _, low, high = bars[OUTPUT]
+    bars[OUTPUT] = (left, edges[1][1], low, high)
+    _, _, low, high = bars[GROUND]
+    bars[GROUND] = (edges[0][0], left - BAR_SPACE, low, high)
+
+    for left, right, low, high in bars.values():
+        drawing.rect("metal3", left, low, right, high)
+    for net, x, y in columns:
+        _, _, low, high = bars[net]
+        drawing.rect("metal2", x - FINGER_STRAP / 2, y, x + FINGER_STRAP / 2, high)
+        drawing.rect("via2", x - VIA / 2, low + VIA_INSET, x + VIA / 2, high - VIA_INSET)
+    return bars, upper + BAR_WIDTH
+
+
+def _place_cap(drawing, cap, shape, right_edge, middle):
+    """A MIM capacitor ending at right_edge, with its terminals on the side facing the row.
+
+    The bottom plate leaves on a Metal5 tab and the top plate on a TopMetal1 strap to a Metal5 island.
+    Returns the device entry, the two attach points and the capacitor's left edge.
+    """
+    plate = magfile.merge(shape["rects"]["metal5"])[0]
+    mim = magfile.merge(shape["rects"]["mimcapcontact"])[0]
+    plate_right = right_edge - 2.8
+    cap_x = plate_right - plate[2]
+    cap_y = middle - (plate[1] + plate[3]) / 2
+    entry = {"name": cap["name"], "generator": "cap_cmim", "params": generator_params(cap),
+             "box": f"{_um(cap_x + shape['fixed'][0])} {_um(cap_y + shape['fixed'][1])}"}
+    top_net, bottom_net = cap["nodes"]
+
+    # top plate
+    # Both stacks stay between the channels, clear of the tracks
+    island_x = plate_right + 1.8
+    island_y = middle - CAP_TERMINALS / 2
+    tab_y = middle + CAP_TERMINALS / 2
+    if island_y - 1.5 < cap_y + mim[1] or tab_y + 0.5 > cap_y + mim[3]:
+        raise PasizerError(f"{cap['name']}: the capacitor is too short for its two terminals")
+    drawing.rect("metal5", island_x - 1.0, island_y - 1.0, island_x + 1.0, island_y + 1.0)
+    drawing.rect("metal6", cap_x + mim[2] - 2.0, island_y - 1.0, island_x + 1.0, island_y + 1.0)
+    drawing.square("via5", island_x, island_y, 1.2)
+    _stack(drawing, island_x, island_y)
+
+    # bottom plate
+    drawing.rect("metal5", plate_right - 0.2, tab_y - 0.5, plate_right + 1.6, tab_y + 0.5)
+    _stack(drawing, plate_right + 0.8, tab_y)
+
+    attach = [(bottom_net, plate_right + 0.8, tab_y, "up"), (top_net, island_x, island_y, "down")]
+    return entry, attach, cap_x + plate[0]
+
+
 def _net_order(net):
-    return (net not in WIDE_NETS, net)
+    return (net != GROUND, net not in WIDE_NETS, net)
 
 
-def _stack(drawing, x, y, top):
+def _stack(drawing, x, y):
     """Vias from Metal5 down to Metal2 at one point, each with its own landing pad."""
     for via, metal in (("via4", "metal4"), ("via3", "metal3"), ("via2", "metal2")):
         drawing.square(metal, x, y, 0.6)
@@ -322,7 +550,9 @@ def write_layout_script(design_path, netlist_path, out_dir):
     cell = parse_subckt(netlist_path.read_text(), CELL)
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
-    probes = [{"name": d["name"], "generator": d["model"], "params": generator_params(d)} for d in cell["devices"]]
+    pair = arrange(cell)["switch"]
+    probes = [{"name": d["name"], "generator": d["model"], "params": generator_params(d, fingered=d["name"] in pair)}
+              for d in cell["devices"]]
     shapes = probe_devices(probes, out_dir / "devices")
     layout = plan(cell, shapes)
     script = out_dir / f"{CELL}.tcl"

@@ -8,11 +8,11 @@ A 2.4 GHz on-off-keyed transmitter power amplifier for energy-harvested sensor n
 
 | cell | contents | state |
 |---|---|---|
-| `pa_switch` | OOK NAND (RF_IN, DATA), three-stage tapered driver whose first stage has a series rise-time PMOS gated by VCTRL, switch M1 and cascode M2, cascode gate rppd and cap_cmim decoupling | schematic and layout, drc, lvs and pex clean |
+| `pa_switch` | OOK NAND (RF_IN, DATA), control stage (degenerated NMOS, PMOS mirror, mirror gate MIM), five-stage driver whose first stage is starved by the rise-time PMOS, switch M1 and cascode M2 as multi-finger devices, cascode gate rppd and cap_cmim decoupling | schematic and layout, drc, lvs and pex clean |
 | `duty_loop` | sense inverter, RC filter, differential pair, four-PMOS reference, VCTRL storage and hold switches | not built |
 | `ook_pa` | `pa_switch`, `duty_loop`, VDDL filter, decoupling and pins | not built |
 
-With DATA high the NAND passes RF_IN, and the three inverters bring it to the M1 gate (G1) in phase. The rise-time PMOS slows the rising edge of the first stage, so the M1 gate pulse is shorter than half a period by an amount that VCTRL sets. With DATA low the NAND output stays high and M1 stays off. The NAND and the first two stages run from VDDL, the filtered supply that the loop side provides, and the last stage runs from VDD. The cascode gate is tied to VDD through the rppd and held by the MIM capacitor.
+With DATA high the NAND passes RF_IN, and five inverters bring it to the M1 gate (G1) in phase. VCTRL sets the current of an NMOS with an rppd in its source, and a PMOS mirror copies that current into the rise-time PMOS, which feeds the first inverter's pull-up. The rising edge of the first stage is therefore slowed by an amount that VCTRL sets, the four stages behind it square the edge up again, and the pulse at G1 is shorter than half a period. The duty rises with VCTRL. The mirror gate is decoupled to VDDL, so the rise-time PMOS keeps its source-gate voltage when VDDL moves. With DATA low the NAND output stays high and M1 stays off. The NAND, the control stage and the first four stages run from VDDL, the filtered supply that the loop side provides, and the last stage runs from VDD. The cascode gate is tied to VDD through the rppd and held by the MIM capacitor.
 
 Ports of `pa_switch`, in netlist order:
 
@@ -20,20 +20,20 @@ Ports of `pa_switch`, in netlist order:
 |---|---|
 | VDD | 1.2 V supply of the last driver stage and the cascode bias |
 | VSS | ground |
-| VDDL | filtered supply of the NAND and the first two driver stages |
+| VDDL | filtered supply of the NAND, the control stage and the first four driver stages |
 | RF_IN | 2.44 GHz rail-to-rail square wave |
 | DATA | OOK data, high transmits |
-| VCTRL | gate of the rise-time PMOS, from the loop |
+| VCTRL | gate of the control NMOS, from the loop; the duty rises with it |
 | G1 | M1 gate, to the loop's sense inverter |
 | PA_OUT | drain of M2, to the off-chip drain inductor and match |
 
-The sizes in `design/ook_pa.json` are a hand start from the design review's estimate (M1 6 um, M2 12 um, driver taper 1:3:9, all lengths 0.13 um). The rise-time PMOS is 12 um, the width with the largest margin in the rise-time PMOS study below. `pasizer size` will replace them.
+The switch sizes in `design/ook_pa.json` are a hand start from the design review's estimate (M1 6 um in 4 fingers, M2 12 um in 8 fingers, lengths 0.13 um), which `pasizer size` will replace. The control stage and the driver come from the rise-time study below.
 
 ## Layout
 
-`pasizer layout` draws every device with the kit's Magic generators, each single-finger device in its own guard ring, in one row from the NAND to the output pair. Drains, sources and ring taps rise on Metal2 to a channel of Metal3 tracks above the row, gates fall on Metal2 to a second channel below it, and a net that needs both channels crosses the row on Metal2 in a gap between devices. The decoupling capacitor sits beyond the row, its top plate brought out on TopMetal1. A first Magic run draws each device alone so that its terminals can be read back, and the placement and wiring are computed from that geometry. A KLayout step then adds the EXTBlock layer that Magic leaves out of the rppd.
+`pasizer layout` draws every device with the kit's Magic generators. The small devices sit in one row, each in its own guard ring, in an order read from the netlist: the NAND and the control stage, then the driver chain from the first stage to G1, then the other devices, and M1 and M2 close the row at the PA_OUT edge. Drains, sources and ring taps rise on Metal2 to a channel of Metal3 tracks above the row, gates fall on Metal2 to a second channel below it, and a net that needs both channels crosses the row on Metal2 in a gap between devices. M1 and M2 are drawn with the generator's fingers (the netlist's w is the total, the generator's the width of one finger) and have their own wide Metal3 bars on VSS, on the node between them (X) and on PA_OUT up to the cell edge. The MIM capacitors sit beyond the NAND end of the row. A first Magic run draws each device alone so that its terminals can be read back, and the placement and wiring are computed from that geometry. A KLayout step then adds the EXTBlock layer that Magic leaves out of the rppd. The cell is extracted with `parasitics = "rc"`, so wire resistance in the switch path is in the extracted netlist.
 
-The `signoff run` of 2026-12-22 on this layout (rise-time PMOS 12 um) gave an area of 2661.3 um2 for `pa_switch`, with drc, lvs (15 devices, 8 ports) and pex passed.
+The `signoff run` of 2026-12-23 on this layout gave an area of 4647.8 um2 for `pa_switch`, with drc, lvs (23 devices, 8 ports) and pex passed.
 
 ## Set-up
 
@@ -53,15 +53,16 @@ Each study renders its own decks, runs ngspice in batch with one folder and one 
 | command | what it found (its own run, ngspice-45) |
 |---|---|
 | `python3 studies/vddl_filter/run.py` | a 20 ns VDDL filter passes 22.75 mV of the 100 mV, 50 MHz aggressor at typical passives and 27.72 mV at best case, against a 10 mV budget; 50 ns at typical passives passes 9.37 mV |
-| `python3 studies/rise_pmos/run.py` | VCTRL at 25% duty for rise-time PMOS widths of 4 um to 24 um at seven corner and temperature conditions; with 12 um it spans 0.625 V to 0.854 V, outside the plan's 0.65 V to 0.8 V window at every width, and the duty falls 3.8 to 6.9 points per 10 mV of VCTRL (about 14 minutes on two workers) |
+| `python3 studies/rise_pmos/headroom.py` | the saturation-edge output range of a five-transistor loop amplifier with its inputs at 0.75 VDDL, for three sizings, and the hold PMOS threshold, at the 18 conditions of the control stage study; for the widest sizing (pair 1/1 um, 10 uA) the range is 0.23 V to 0.44 V wide, with its floor highest at ff 85 C (0.624 V at VDDL = 1.1 V) |
+| `python3 studies/rise_pmos/run.py` | duty against VCTRL for four control stages at tt, ss and ff with their passives, 0, 27 and 85 C, and VDDL of 1.1 V and 1.2 V; the chosen stage (NMOS 4/0.5 um over 5 kohm, mirror 8/0.13 um) needs 0.577 V to 0.923 V for 25%, gives at most 1.80 points per 10 mV there and full-swing pulses, but its 20% to 30% span leaves the amplifier range above by up to 202 mV (about 55 minutes on seven workers) |
 
-`doc/design_review.rst` keeps the table of the two reviews of the plan and what these studies mean for the loop.
+`doc/design_review.rst` keeps the tables of the reviews of the plan and what these studies mean for the loop.
 
 ## Tests
 
 `.ci/run` installs the system packages it needs, runs `make test` and prints `signoff/pending`. It fails when pytest or `signoff run` fails.
 
-pytest covers the design file's bad inputs (missing or garbled file, missing key, zero or negative size, the kit name `nokit`), every template rendered with one variable removed, the ports and device count of the rendered netlist, the Magic file reader and layout placement, the EXTBlock step, the ngspice runner and result parser, and the two studies' measurement code.
+pytest covers the design file's bad inputs (missing or garbled file, missing key, zero or negative size, a fractional finger count, an even stage count, the kit name `nokit`), every template rendered with one variable removed, the ports, device count and wiring of the rendered netlist, the Magic file reader, finger handling and row order of the layout, the EXTBlock step, the ngspice runner and result parser, the pulse reader, and the studies' measurement code and choices.
 
 The two planted faults of the layout are in `tests/faults/` and are run by `signoff run` on a copy of the project: a cascode gate shorted to its drain in the layout only, caught by lvs, and a via2 cut too close to another, caught by drc.
 
