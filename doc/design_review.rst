@@ -52,7 +52,8 @@ First review
      - high
      - The NAND, the first two driver stages, the sense inverter and the loop
        run from VDDL, an RC-filtered copy of VDD. The VCTRL capacitor is tied
-       to VDDL and the reference tap is filtered like the sense path. The
+       to VDDL (to VSS since point 10, with the control stage) and the
+       reference tap is filtered like the sense path. The
        filter time constant is raised by case 3 of the second review.
      - Not built yet. Step 3: open-loop VDD step in the first loop bench and the
        aggressor on the schematic. Step 5: supply bench, rows

@@ -66,4 +66,4 @@ pytest covers the design file's bad inputs (missing or garbled file, missing key
 
 The two planted faults of the layout are in `tests/faults/` and are run by `signoff run` on a copy of the project: a cascode gate shorted to its drain in the layout only, caught by lvs, and a via2 cut too close to another, caught by drc.
 
-CI time on two cores: 49.9 s wall clock, from one run on 2026-12-22 of `env HOME=<empty folder> taskset -c 0,1 bash .ci/run` in a fresh clone of the commit that added the rise-time PMOS study. The apt packages were already installed on that machine, so their download is not in the figure; the Python packages were installed into a new `.venv`. It ran 117 pytest cases and ended in SIGNOFF OPEN. The limit is 60 minutes; the benches still to come will take most of it.
+CI time on two cores: 61.5 s wall clock, from one run on 2026-12-23 of `env HOME=<empty folder> taskset -c 0,1 bash .ci/run` in a fresh clone of the commit that brought the second revision of `pa_switch`. The apt packages were already installed on that machine, so their download is not in the figure; the Python packages were installed into a new `.venv`. It ran 288 pytest cases and ended in SIGNOFF OPEN, with the lock not applicable because the clone had no `../shared` beside it. The first revision's run took 49.9 s. The limit is 60 minutes; the benches still to come will take most of it.
