@@ -78,7 +78,7 @@ def test_one_point_fails():
 
 def test_currents_interpolated_at_25():
     sweep = [point(0.55, 20.0, static=40e-6), point(0.60, 30.0, static=50e-6)]
-    assert run.current_at(sweep, 25.0, "static") == pytest.approx(45e-6)
+    assert run.value_at(sweep, 25.0, "static") == pytest.approx(45e-6)
 
 
 # MONOTONIC

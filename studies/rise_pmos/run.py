@@ -114,22 +114,33 @@ def bracket(points, target):
     return None
 
 
-def crossing(points, target):
-    """VCTRL at the target duty, by linear interpolation between two pulses; None if not reached.
-
-    A bracket that starts from a vanished pulse does not count, because the duty jumps there.
-    """
+def pulse_bracket(points, target):
+    """The target's bracket when it starts from a pulse, else None, because the duty jumps from a vanished one."""
     pair = bracket(points, target)
     if pair is None or pair[0].duty <= 0:
         return None
+    return pair
+
+
+def value_at(points, target, field):
+    """A field of the points interpolated linearly to the target duty, or None if the target is not reached."""
+    pair = pulse_bracket(points, target)
+    if pair is None:
+        return None
     low, high = pair
-    return low.vctrl + (target - low.duty) / (high.duty - low.duty) * (high.vctrl - low.vctrl)
+    share = (target - low.duty) / (high.duty - low.duty)
+    return getattr(low, field) + share * (getattr(high, field) - getattr(low, field))
+
+
+def crossing(points, target):
+    """VCTRL at the target duty, by linear interpolation between two pulses; None if not reached."""
+    return value_at(points, target, "vctrl")
 
 
 def gain_at(points, target=GAIN_TARGET):
     """Duty points per 10 mV of VCTRL across the bracket of the target."""
-    pair = bracket(points, target)
-    if pair is None or pair[0].duty <= 0:
+    pair = pulse_bracket(points, target)
+    if pair is None:
         return None
     low, high = pair
     return (high.duty - low.duty) / (high.vctrl - low.vctrl) * 0.01
@@ -141,15 +152,6 @@ def peak_near(points, target):
     if pair is None:
         return None
     return min(point.lowest_peak for point in pair)
-
-
-def current_at(points, target, field):
-    pair = bracket(points, target)
-    if pair is None or pair[0].duty <= 0:
-        return None
-    low, high = pair
-    share = (target - low.duty) / (high.duty - low.duty)
-    return getattr(low, field) + share * (getattr(high, field) - getattr(low, field))
 
 
 def monotonic(points, low=TARGETS[0], high=TARGETS[-1], tolerance=MONOTONIC_TOLERANCE):
@@ -193,8 +195,8 @@ def judge(points, amplifier_limits, threshold, vdd=VDD):
         "gain": gain,
         "worst_fall": worst_fall,
         "peaks": peaks,
-        "static": current_at(points, GAIN_TARGET, "static"),
-        "supply": current_at(points, GAIN_TARGET, "supply"),
+        "static": value_at(points, GAIN_TARGET, "static"),
+        "supply": value_at(points, GAIN_TARGET, "supply"),
         "span_low": None, "span_high": None, "overdrive": None,
     }
     span = (at[SPAN[0]], at[SPAN[1]])
@@ -503,7 +505,7 @@ def write_results(table, judged, chosen, committed, design, reference, check, ve
     lines += ["", f"Chosen: {chosen}, the candidate that misses the fewest rules, then misses them at the fewest "
               "conditions, then has the largest least span margin."]
     if committed == chosen:
-        lines.append(f"Its netlist is the committed cells/pa_switch.spice.")
+        lines.append("Its netlist is the committed cells/pa_switch.spice.")
     else:
         lines.append(f"The committed cells/pa_switch.spice is candidate {committed or 'none of these'}, "
                      f"not the chosen one; the design file must follow the choice.")
