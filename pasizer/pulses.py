@@ -67,20 +67,20 @@ def crossings(time, values, level):
     return found
 
 
-def _time_above(time, values, level, start, stop):
-    total = 0.0
-    for k in range(1, len(time)):
-        t0, t1 = max(time[k - 1], start), min(time[k], stop)
-        if t1 <= t0:
+def _time_above(edges, start, stop):
+    """Time above the level between a rise at `start` and `stop`, from the crossings."""
+    total, since = 0.0, start
+    for t, rising in edges:
+        if t <= start:
             continue
-        v0 = values[k - 1] + (values[k] - values[k - 1]) * (t0 - time[k - 1]) / (time[k] - time[k - 1])
-        v1 = values[k - 1] + (values[k] - values[k - 1]) * (t1 - time[k - 1]) / (time[k] - time[k - 1])
-        if v0 > level and v1 > level:
-            total += t1 - t0
-        elif v0 > level or v1 > level:
-            cross = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-            total += (cross - t0) if v0 > level else (t1 - cross)
-    return total
+        if t >= stop:
+            break
+        if rising:
+            since = t
+        else:
+            total += t - since
+            since = None
+    return total + (stop - since if since is not None else 0.0)
 
 
 def pulse_train(time, values, level, period, periods):
@@ -105,7 +105,7 @@ def pulse_train(time, values, level, period, periods):
     if stop > time[-1]:
         raise SimulationError(
             f"the waveform ends {(stop - time[-1]) * 1e12:.1f} ps short of {periods} periods after the first rise")
-    duty = _time_above(time, values, level, start, stop) / (stop - start) * 100
+    duty = _time_above(edges, start, stop) / (stop - start) * 100
 
     widths, peaks = [], []
     inside = [t for t in rises if t < stop - 1e-15]
