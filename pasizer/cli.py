@@ -1,5 +1,6 @@
 import argparse
 import sys
+import time
 from pathlib import Path
 
 from pasizer import PasizerError
@@ -20,6 +21,20 @@ def command_layout(args):
         print(f"wrote {path}")
 
 
+def command_tables(args):
+    from pasizer import tables
+
+    command = f"pasizer tables --workers {args.workers}"
+    if args.out.resolve() != tables.TABLES:
+        command += f" --out {args.out}"
+    start = time.monotonic()
+    paths = tables.build(out=args.out, workers=args.workers, command=command)
+    size = sum(path.stat().st_size for path in paths)
+    for path in paths:
+        print(f"wrote {path}")
+    print(f"{len(paths)} files, {size / 1e6:.2f} MB, {time.monotonic() - start:.1f} s on {args.workers} workers")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="pasizer", description="OOK PA sizing, netlists and layout")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -34,6 +49,11 @@ def main(argv=None):
     layout.add_argument("--netlist", type=Path, default=Path("cells/pa_switch.spice"))
     layout.add_argument("--out", type=Path, default=Path("build/layout"))
     layout.set_defaults(run=command_layout)
+
+    tables = commands.add_parser("tables", help="sweep the lv MOS devices into the sizing tables")
+    tables.add_argument("--workers", type=int, default=2, help="ngspice runs at once")
+    tables.add_argument("--out", type=Path, default=Path("tables"))
+    tables.set_defaults(run=command_tables)
 
     args = parser.parse_args(argv)
     try:

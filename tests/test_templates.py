@@ -2,7 +2,7 @@ import copy
 
 import pytest
 
-from pasizer import PasizerError, design
+from pasizer import PasizerError, design, tables
 from pasizer.netlist import render_cell
 from pasizer.spice import ENVIRONMENT, render
 
@@ -37,6 +37,9 @@ TEMPLATES = {
     "cells/pa_switch.spice.j2": _cell_variables,
     "layout/devices.tcl.j2": lambda: {"devices": [{"name": "XM1", "generator": "sg13_lv_nmos", "params": "w 6.0"}]},
     "layout/cell.tcl.j2": _layout_variables,
+    "tables/sweep.sp.j2": lambda: tables.sweep_variables("sg13_lv_nmos", "tt", 27),
+    "tables/threshold.sp.j2": lambda: tables.threshold_variables("sg13_lv_pmos", "ss", 0),
+    "tables/ac.sp.j2": lambda: tables.ac_variables("sg13_lv_nmos"),
 }
 
 
