@@ -35,6 +35,45 @@ def command_tables(args):
     print(f"{len(paths)} files, {size / 1e6:.2f} MB, {time.monotonic() - start:.1f} s on {args.workers} workers")
 
 
+def command_size(args):
+    import shlex
+
+    from pasizer import check_kit, sizing, units
+
+    target = units.parse(args.pout, "power")
+    vdd = units.parse(args.vdd, "voltage", bare_unit="V")
+    freq = units.parse(args.freq, "frequency")
+    design = design_file.load(args.design)
+    check_kit(args.kit or design["kit"])
+    sizing.check_ranges(vdd, freq)
+
+    words = ["--pout", args.pout, "--vdd", args.vdd, "--freq", args.freq] + (["--kit", args.kit] if args.kit else [])
+    command = "pasizer size " + " ".join(shlex.quote(word) for word in words)
+    result = sizing.Sizer(target, vdd, freq, design).size()
+    data = sizing.updated_design(design, result, target, vdd, freq, command)
+    design_file.validate(data)
+
+    for line in sizing.table_lines(result, target):
+        print(line)
+    sizing.write_design(data, args.out)
+    print(f"wrote {args.out}")
+    print(f"wrote {sizing.plot(result, args.plot)}")
+
+
+def joined_values(arguments):
+    """`--pout -5dBm` as `--pout=-5dBm`, because argparse takes a leading minus for an option."""
+    joined = []
+    for word in arguments:
+        if joined and joined[-1] in VALUE_OPTIONS and word.startswith("-"):
+            joined[-1] = f"{joined[-1]}={word}"
+        else:
+            joined.append(word)
+    return joined
+
+
+VALUE_OPTIONS = ("--pout", "--vdd", "--freq")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="pasizer", description="OOK PA sizing, netlists and layout")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -55,7 +94,18 @@ def main(argv=None):
     tables.add_argument("--out", type=Path, default=Path("tables"))
     tables.set_defaults(run=command_tables)
 
-    args = parser.parse_args(argv)
+    size = commands.add_parser("size", help="size the switch pair, the last driver stage and the drain network")
+    size.add_argument("--pout", required=True, help="output power at the slow corner, e.g. -5dBm or 0.3mW")
+    size.add_argument("--vdd", required=True, help="supply, e.g. 1.2 or 1.2V")
+    size.add_argument("--freq", required=True, help="carrier, e.g. 2.44GHz or 2440MHz")
+    size.add_argument("--kit", help="process kit; the design file's when left out")
+    size.add_argument("--design", type=Path, default=design_file.DEFAULT_PATH)
+    size.add_argument("--out", type=Path, default=design_file.DEFAULT_PATH)
+    size.add_argument("--plot", type=Path, default=Path("build/sizing/efficiency_vs_duty.png"))
+    size.set_defaults(run=command_size)
+
+    arguments = list(sys.argv[1:] if argv is None else argv)
+    args = parser.parse_args(joined_values(arguments))
     try:
         args.run(args)
     except PasizerError as error:

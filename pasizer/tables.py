@@ -19,7 +19,9 @@ CORNERS = ("tt", "ss", "ff")
 TEMPS = (0, 27, 85)
 
 # GRIDS
-WIDTH_UM = 1.0
+# Two fingers of 1.5 um, as in the drawn switch pair, whose per-um current is about 4% above a single 1 um finger
+WIDTH_UM = 3.0
+FINGERS = 2
 LENGTHS_UM = (0.13, 0.5, 1.0)
 VOLTAGE_STEP = 0.05
 VOLTAGE_MAX = 1.5
@@ -163,7 +165,7 @@ def sweep_variables(device, corner, temp):
     ]
     return {
         "device": device, "corner": corner, "temp": temp,
-        "width": f"{WIDTH_UM:g}", "lengths": [f"{length:g}" for length in LENGTHS_UM],
+        "width": f"{WIDTH_UM:g}", "fingers": FINGERS, "lengths": [f"{length:g}" for length in LENGTHS_UM],
         "vgs_stop": f"{sign * VOLTAGE_MAX:g}", "vgs_step": f"{sign * VOLTAGE_STEP:g}",
         "vds_stop": f"{sign * VOLTAGE_MAX:g}", "vds_step": f"{sign * SWEEP_VDS_STEP:g}",
         "readings": readings,
@@ -226,7 +228,7 @@ def threshold_variables(device, corner, temp):
     sign = POLARITY[device]
     return {
         "device": device, "corner": corner, "temp": temp,
-        "width": f"{WIDTH_UM:g}", "length": f"{VTH_L_UM:g}",
+        "width": f"{WIDTH_UM:g}", "fingers": FINGERS, "length": f"{VTH_L_UM:g}",
         "vds": f"{sign * VTH_VDS:g}",
         "vgs_stop": f"{sign * VOLTAGE_MAX:g}", "vgs_step": f"{sign * VTH_VGS_STEP:g}",
         "vb_stop": f"{-sign * VSB_MAX:g}", "vb_step": f"{-sign * VSB_STEP:g}",
@@ -289,7 +291,7 @@ def ac_variables(device):
     sign = POLARITY[device]
     return {
         "device": device, "corner": AC_CORNER, "temp": AC_TEMP,
-        "width": f"{WIDTH_UM:g}", "length": f"{AC_L_UM:g}",
+        "width": f"{WIDTH_UM:g}", "fingers": FINGERS, "length": f"{AC_L_UM:g}",
         "biases": [{"label": bias_label(vgs), "vg": f"{sign * vgs:g}", "vd": f"{sign * vds:g}"}
                    for vgs, vds in AC_BIASES],
         "readings": [{"name": name, "vector": vector(device, 0, name)}
@@ -415,7 +417,7 @@ def manifest_data(command, version, freq_range, checks):
         "corners": list(CORNERS),
         "temps": list(TEMPS),
         "width_um": WIDTH_UM,
-        "fingers": 1,
+        "fingers": FINGERS,
         "grids": {
             "l_um": list(LENGTHS_UM),
             "vgs_v": [float(value) for value in VGS],

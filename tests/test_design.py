@@ -11,7 +11,9 @@ CASES = Path(__file__).parent / "cases"
 
 def test_committed_design_loads():
     data = design.load()
-    assert data["switch"]["w2_um"] == pytest.approx(2 * data["switch"]["w1_um"])
+    switch = data["switch"]
+    for width, count in ((switch["w1_um"], switch["fingers1"]), (switch["w2_um"], switch["fingers2"])):
+        assert 1.0 <= width / count <= 2.0
 
 
 @pytest.mark.parametrize("case, message", [

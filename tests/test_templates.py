@@ -2,7 +2,7 @@ import copy
 
 import pytest
 
-from pasizer import PasizerError, design, tables
+from pasizer import PasizerError, design, sizing, switch_check, tables
 from pasizer.netlist import render_cell
 from pasizer.spice import ENVIRONMENT, render
 
@@ -33,6 +33,13 @@ def _layout_variables():
     }
 
 
+def _check_variables():
+    data = design.load()
+    model = sizing.Sizer(1e-3, data["vdd_v"], data["freq_hz"], data).model
+    sizes, network = sizing.network_of(data, model)
+    return switch_check.deck_variables(sizes, network, data["vdd_v"], data["freq_hz"], 0.25)
+
+
 TEMPLATES = {
     "cells/pa_switch.spice.j2": _cell_variables,
     "layout/devices.tcl.j2": lambda: {"devices": [{"name": "XM1", "generator": "sg13_lv_nmos", "params": "w 6.0"}]},
@@ -40,6 +47,7 @@ TEMPLATES = {
     "tables/sweep.sp.j2": lambda: tables.sweep_variables("sg13_lv_nmos", "tt", 27),
     "tables/threshold.sp.j2": lambda: tables.threshold_variables("sg13_lv_pmos", "ss", 0),
     "tables/ac.sp.j2": lambda: tables.ac_variables("sg13_lv_nmos"),
+    "checks/switch_transient.sp.j2": _check_variables,
 }
 
 

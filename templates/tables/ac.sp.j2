@@ -7,7 +7,7 @@ VG g 0 dc 0 ac 0
 VD d 0 dc 0 ac 0
 VB b 0 dc 0 ac 0
 
-XM0 d g 0 b {{ device }} w={{ width }}u l={{ length }}u ng=1
+XM0 d g 0 b {{ device }} w={{ width }}u l={{ length }}u ng={{ fingers }}
 
 .control
 set num_threads=1

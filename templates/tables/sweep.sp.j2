@@ -9,7 +9,7 @@ VD d 0 0
 
 * ONE DEVICE PER LENGTH
 {% for length in lengths %}
-XM{{ loop.index0 }} d g 0 0 {{ device }} w={{ width }}u l={{ length }}u ng=1
+XM{{ loop.index0 }} d g 0 0 {{ device }} w={{ width }}u l={{ length }}u ng={{ fingers }}
 {% endfor %}
 
 .save v(g) v(d)

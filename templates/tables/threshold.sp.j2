@@ -8,7 +8,7 @@ VG g 0 0
 VD d 0 {{ vds }}
 VB b 0 0
 
-XM0 d g 0 b {{ device }} w={{ width }}u l={{ length }}u ng=1
+XM0 d g 0 b {{ device }} w={{ width }}u l={{ length }}u ng={{ fingers }}
 
 .save v(g) v(b) {{ current }}
 
