@@ -45,11 +45,11 @@ def command_size(args):
     freq = units.parse(args.freq, "frequency")
     design = design_file.load(args.design)
     check_kit(args.kit or design["kit"])
-    sizing.check_ranges(vdd, freq)
+    sizing.check_ranges(vdd, freq, args.tables)
 
     words = ["--pout", args.pout, "--vdd", args.vdd, "--freq", args.freq] + (["--kit", args.kit] if args.kit else [])
     command = "pasizer size " + " ".join(shlex.quote(word) for word in words)
-    result = sizing.Sizer(target, vdd, freq, design).size()
+    result = sizing.Sizer(target, vdd, freq, design, args.tables).size()
     data = sizing.updated_design(design, result, target, vdd, freq, command)
     design_file.validate(data)
 
@@ -72,6 +72,7 @@ def joined_values(arguments):
 
 
 VALUE_OPTIONS = ("--pout", "--vdd", "--freq")
+TABLES_FOLDER = Path(__file__).resolve().parent.parent / "tables"
 
 
 def main(argv=None):
@@ -102,6 +103,7 @@ def main(argv=None):
     size.add_argument("--design", type=Path, default=design_file.DEFAULT_PATH)
     size.add_argument("--out", type=Path, default=design_file.DEFAULT_PATH)
     size.add_argument("--plot", type=Path, default=Path("build/sizing/efficiency_vs_duty.png"))
+    size.add_argument("--tables", type=Path, default=TABLES_FOLDER, help="device tables of `pasizer tables`")
     size.set_defaults(run=command_size)
 
     arguments = list(sys.argv[1:] if argv is None else argv)

@@ -10,6 +10,7 @@ duty raises the effective Ron. The network's harmonics give the drain ring.
 import math
 from dataclasses import dataclass, replace
 from functools import lru_cache
+from pathlib import Path
 
 import numpy as np
 from scipy import optimize
@@ -52,12 +53,12 @@ class Grid:
 
 # SWITCH STACK
 @lru_cache(maxsize=None)
-def stack(corner, temp, ratio, cascode_gate_v):
+def stack(corner, temp, ratio, cascode_gate_v, folder=tables.TABLES):
     """Current per um of M1 through M1 and M2 (ratio = W2/W1), over gate and drain voltage.
 
     M2's bulk is at VSS, so its threshold rises with the node X between the two.
     """
-    nmos = tables.load("sg13_lv_nmos", corner, temp)
+    nmos = tables.load("sg13_lv_nmos", corner, temp, folder)
     gate, drain = np.meshgrid(STACK_VG, STACK_VD, indexing="ij")
     low, high = np.zeros_like(drain), drain.copy()
     threshold0 = nmos.vth(0.0)
@@ -257,7 +258,9 @@ def switching_resistance(device_table, vdd, l_um):
 
 
 class Model:
-    def __init__(self, freq_hz, vdd, budget, q_inductor=40.0, q_capacitor=200.0, load_ohm=50.0, supply_ohm=5.0):
+    def __init__(self, freq_hz, vdd, budget, q_inductor=40.0, q_capacitor=200.0, load_ohm=50.0, supply_ohm=5.0,
+                 folder=tables.TABLES):
+        self.folder = Path(folder)
         self.freq_hz = freq_hz
         self.period = 1 / freq_hz
         self.vdd = vdd
@@ -268,7 +271,8 @@ class Model:
                                     supply_ohm=supply_ohm)
 
     def devices(self, corner, temp):
-        return tables.load("sg13_lv_nmos", corner, temp), tables.load("sg13_lv_pmos", corner, temp)
+        return (tables.load("sg13_lv_nmos", corner, temp, self.folder),
+                tables.load("sg13_lv_pmos", corner, temp, self.folder))
 
     def constants(self, corner, temp, vdd, l_um):
         """Per-um figures that depend only on the condition, computed once."""
@@ -334,7 +338,7 @@ class Model:
 
     def point(self, sizes, corner, temp, vdd, duty, gate=None, passes=None):
         """The model at one condition; `gate` replaces the driver's waveform (for an ideal pulse)."""
-        grid, _ = stack(corner, temp, sizes.ratio, round(vdd, 6))
+        grid, _ = stack(corner, temp, sizes.ratio, round(vdd, 6), self.folder)
         if gate is None:
             gate, peak = self.gate(sizes, corner, temp, vdd, duty)
         else:

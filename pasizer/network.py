@@ -74,7 +74,11 @@ def feed_inductor(rl_ohm, freq_hz, q_inductor, supply_ohm):
         branch = supply_ohm + omega * math.exp(log_henry) / q_inductor + 1j * omega * math.exp(log_henry)
         return (1 / branch).real * rl_ohm - FEED_SHARE
 
-    return math.exp(optimize.brentq(excess, math.log(1e-10), math.log(1e-5), xtol=1e-12))
+    low, high = math.log(1e-10), math.log(1e-5)
+    if excess(low) < 0 or excess(high) > 0:
+        raise PasizerError(f"no feed inductor between 0.1 nH and 10 uH takes {FEED_SHARE:.0%} of a {rl_ohm:.0f} ohm "
+                           "load with this Q and shared resistance")
+    return math.exp(optimize.brentq(excess, low, high, xtol=1e-12))
 
 
 def design(rl_ohm, c_drain_f, freq_hz, q_inductor=40.0, q_capacitor=200.0, load_ohm=50.0, supply_ohm=5.0):

@@ -60,8 +60,8 @@ def budget_from(design):
     )
 
 
-def check_ranges(vdd, freq_hz):
-    info = tables.manifest()
+def check_ranges(vdd, freq_hz, folder=tables.TABLES):
+    info = tables.manifest(folder)
     low, high = info["supply_range_v"]
     if not low < vdd + VDS_SUPPLY_STEP <= high:
         raise PasizerError(f"supply {vdd:g} V (and {vdd + VDS_SUPPLY_STEP:g} V for the worst case) "
@@ -73,12 +73,18 @@ def check_ranges(vdd, freq_hz):
 
 
 class Sizer:
-    def __init__(self, target_w, vdd, freq_hz, design):
+    def __init__(self, target_w, vdd, freq_hz, design, folder=tables.TABLES):
         self.passes = None
         self.target_w = target_w
         self.vdd = vdd
         self.design = design
-        self.model = Model(freq_hz, vdd, budget_from(design))
+        self.model = Model(freq_hz, vdd, budget_from(design), folder=folder)
+
+        # Every table up front, so a missing or garbled one is named rather than taken for an infeasible size
+        for device in tables.DEVICES:
+            for corner in tables.CORNERS:
+                for temp in tables.TEMPS:
+                    tables.load(device, corner, temp, folder)
         self.driver_l_um = float(design["driver"]["l_um"])
 
     def sizes(self, vector, ratio):

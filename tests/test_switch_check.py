@@ -1,0 +1,112 @@
+import math
+
+import numpy as np
+import pytest
+
+from pasizer import PasizerError, sizing, switch_check
+from pasizer import design as design_file
+
+PERIOD = 1 / 2.44e9
+
+
+def waveform(periods=20, points=200, amplitude=0.8):
+    time = np.arange(periods * points + 1) * PERIOD / points
+    angle = 2 * math.pi * time / PERIOD
+    return time, 1.2 + amplitude * np.cos(angle + 0.4) + 0.3 * np.cos(2 * angle)
+
+
+# CARRIER AMPLITUDE
+def test_fundamental_of_a_known_wave():
+    time, values = waveform()
+    assert switch_check.fundamental(time, values, PERIOD, 10) == pytest.approx(0.8, rel=1e-6)
+
+
+def test_fundamental_needs_whole_window():
+    time, values = waveform(periods=5)
+    with pytest.raises(PasizerError, match="shorter than 10 periods"):
+        switch_check.fundamental(time, values, PERIOD, 10)
+
+
+def test_fundamental_needs_uniform_steps():
+    time, values = waveform()
+    time = time.copy()
+    time[-3] += 0.3 * (time[-2] - time[-3])
+    with pytest.raises(PasizerError, match="not uniformly sampled"):
+        switch_check.fundamental(time, values, PERIOD, 10)
+
+
+# WAVEFORM FILE
+def test_read_columns(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" 0 1.2 0 0.1\n 1e-12 1.3 1e-12 0.2\n")
+    assert switch_check.read_columns(path, 4).shape == (2, 4)
+
+
+@pytest.mark.parametrize("text, message", [
+    (" 0 1.2 0 0.1\n 1e-12 1.3q 1e-12 0.2\n", "not numbers"),
+    (" 0 1.2 0 0.1\n 1e-12 1.3 1e-12\n", "does not hold 4"),
+    (" 0 1.2 0 nan\n 1e-12 1.3 1e-12 0.2\n", "does not hold 4"),
+    (" 0 1.2 0 0.1\n", "holds no waveform"),
+])
+def test_read_columns_refused(tmp_path, text, message):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(PasizerError, match=message):
+        switch_check.read_columns(path, 4)
+
+
+def test_read_columns_missing(tmp_path):
+    with pytest.raises(PasizerError, match="missing"):
+        switch_check.read_columns(tmp_path / "wave.txt", 4)
+
+
+# COMPARISON
+@pytest.mark.parametrize("error, passes", [(0.049, True), (-0.049, True), (0.051, False), (-0.051, False)])
+def test_tolerance_edges(error, passes):
+    simulated = {"swing_v": 0.8, "output_power_w": 5e-4}
+    predicted = {"swing_v": 0.8 * (1 + error), "output_power_w": 5e-4}
+    if passes:
+        assert switch_check.compare(predicted, simulated)["swing_v"] == pytest.approx(error)
+    else:
+        with pytest.raises(PasizerError, match="swing_v is off"):
+            switch_check.compare(predicted, simulated)
+
+
+@pytest.mark.parametrize("swing, power, worst", [(1.06, 1.01, "swing_v"), (1.01, 1.06, "output_power_w")])
+def test_worst_figure_named(swing, power, worst):
+    simulated = {"swing_v": 0.8, "output_power_w": 5e-4}
+    predicted = {"swing_v": 0.8 * swing, "output_power_w": 5e-4 * power}
+    with pytest.raises(PasizerError, match=f"{worst} is off"):
+        switch_check.compare(predicted, simulated)
+
+
+def test_missing_or_empty_figure():
+    with pytest.raises(PasizerError, match="output_power_w is missing"):
+        switch_check.compare({"swing_v": 0.8}, {"swing_v": 0.8, "output_power_w": 5e-4})
+    with pytest.raises(PasizerError, match="simulated swing_v"):
+        switch_check.compare({"swing_v": 0.8, "output_power_w": 5e-4}, {"swing_v": 0.0, "output_power_w": 5e-4})
+
+
+# SIZED SWITCH PAIR IN NGSPICE
+@pytest.fixture(scope="module")
+def transient(tmp_path_factory):
+    data = design_file.load()
+    sizer = sizing.Sizer(sizing.units.parse("-5dBm", "power"), data["vdd_v"], data["freq_hz"], data)
+    sizes, network = sizing.network_of(data, sizer.model)
+    folder = tmp_path_factory.mktemp("switch_transient")
+    simulated = switch_check.simulate(folder, sizes, network, data["vdd_v"], data["freq_hz"], sizing.DUTY)
+    predicted = switch_check.predicted(sizer.model, sizes, data["vdd_v"], sizing.DUTY)
+    return predicted, simulated
+
+
+def test_swing_and_pout_match_ngspice(transient):
+    predicted, simulated = transient
+    errors = switch_check.compare(predicted, simulated)
+    print({name: f"{value:+.2%}" for name, value in errors.items()})
+
+
+def test_vds_bound_is_conservative(transient):
+    # The model takes the M1/M2 node at VDD less a 100 nA W/L threshold, which is below where the
+    # run leaves it, so it may read high but never low
+    predicted, simulated = transient
+    assert simulated["vds_peak_v"] <= predicted["vds_peak_v"] <= simulated["vds_peak_v"] + 0.1
