@@ -252,9 +252,13 @@ def gate_capacitance(device_table, vdd, l_um):
 
 
 def switching_resistance(device_table, vdd, l_um):
-    """Average Vds/ID per um while the output falls from VDD to VDD/2 with the gate at VDD."""
-    drain = np.linspace(vdd / 2, vdd, 25)
-    return average(drain / device_table.value("id", np.full_like(drain, vdd), drain, l_um))
+    """Resistance per um that gives a constant load the device's 10-90% edge, with the gate at VDD.
+
+    The edge takes C times the integral of dV / I(V) over the swing, and an RC edge takes RC ln 9.
+    """
+    drain = np.linspace(0.1 * vdd, 0.9 * vdd, 33)
+    inverse = 1 / device_table.value("id", np.full_like(drain, vdd), drain, l_um)
+    return float(np.trapezoid(inverse, drain)) / math.log(9)
 
 
 class Model:
@@ -285,6 +289,8 @@ class Model:
                 "cgg_p": gate_capacitance(pmos, vdd, l_um),
                 "cdb_n": float(nmos.value("cdb", 0.0, vdd / 2, l_um)),
                 "cdb_p": float(pmos.value("cdb", 0.0, vdd / 2, l_um)),
+                "cgd_n": float(nmos.value("cgd", 0.0, vdd / 2, l_um)),
+                "cgd_p": float(pmos.value("cgd", 0.0, vdd / 2, l_um)),
                 "cdrain_switch": float(nmos.value("cdb", 0.0, vdd, SWITCH_L_UM) + nmos.value("cgd", 0.0, vdd, SWITCH_L_UM)),
                 "rsw_n": switching_resistance(nmos, vdd, l_um),
                 "rsw_p": switching_resistance(pmos, vdd, l_um),
@@ -307,18 +313,25 @@ class Model:
     def corner_network(self, sizes, corner, temp, vdd):
         return replace(self.network(sizes), c_drain_f=self.drain_capacitance(sizes, corner, temp, vdd))
 
-    def g1_capacitance(self, sizes, corner, temp, vdd):
+    def g1_capacitance(self, sizes, corner, temp, vdd, miller=2):
+        """M1's gate and the last stage's own drains.
+
+        The stage's gate-drain charge swings by 2 VDD and counts twice in the supply's charge.
+        During an output edge the input edge, about as fast, supplies half of it, so the edge
+        time counts it once.
+        """
         figures = self.constants(corner, temp, vdd, sizes.driver_l_um)
-        drains = sizes.last_wn_um * figures["cdb_n"] + sizes.last_wp_um * figures["cdb_p"]
+        drains = (sizes.last_wn_um * (figures["cdb_n"] + miller * figures["cgd_n"])
+                  + sizes.last_wp_um * (figures["cdb_p"] + miller * figures["cgd_p"]))
         return sizes.w1_um * figures["cgg_switch"] + drains
 
     def last_stage_input(self, wn_um, wp_um, l_um, corner, temp, vdd):
         figures = self.constants(corner, temp, vdd, l_um)
-        return wn_um * figures["cgg_n"] + wp_um * figures["cgg_p"]
+        return wn_um * (figures["cgg_n"] + figures["cgd_n"]) + wp_um * (figures["cgg_p"] + figures["cgd_p"])
 
     def edges(self, sizes, corner, temp, vdd):
         figures = self.constants(corner, temp, vdd, sizes.driver_l_um)
-        load = self.g1_capacitance(sizes, corner, temp, vdd)
+        load = self.g1_capacitance(sizes, corner, temp, vdd, miller=1)
         return figures["rsw_p"] / sizes.last_wp_um * load, figures["rsw_n"] / sizes.last_wn_um * load
 
     def gate(self, sizes, corner, temp, vdd, duty):

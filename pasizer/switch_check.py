@@ -59,13 +59,26 @@ def fundamental(time, values, period, periods):
     return math.hypot(cosine, sine)
 
 
-def deck(sizes, network, vdd, freq_hz, duty, corner="tt", temp=27):
-    return render("checks/switch_transient.sp.j2", **deck_variables(sizes, network, vdd, freq_hz, duty, corner, temp))
+def share_above(time, values, level, period, periods):
+    """Share of the last whole periods that a uniformly sampled waveform spends above a level."""
+    start = time[-1] - periods * period
+    if start < time[0] - 1e-15:
+        raise PasizerError(f"the run is shorter than {periods} periods")
+    inside = time >= start - 1e-15
+    return float(np.mean(values[inside][:-1] > level))
 
 
-def deck_variables(sizes, network, vdd, freq_hz, duty, corner="tt", temp=27):
+def deck(sizes, network, vdd, freq_hz, duty, corner="tt", temp=27, driver=False):
+    return render("checks/switch_transient.sp.j2",
+                  **deck_variables(sizes, network, vdd, freq_hz, duty, corner, temp, driver))
+
+
+def deck_variables(sizes, network, vdd, freq_hz, duty, corner="tt", temp=27, driver=False):
     period = 1 / freq_hz
+    stage = ({"wn": f"{sizes.last_wn_um:.4g}", "wp": f"{sizes.last_wp_um:.4g}", "l": f"{sizes.driver_l_um:g}"}
+             if driver else None)
     return dict(
+        driver=stage,
         mos_lib=f"mos_{corner}", temp=temp, vdd=vdd, supply_ohm=network.supply_ohm,
         duty=duty, delay=0, edge=EDGE_S, flat=duty * period - EDGE_S, period=period,
         w1=f"{sizes.w1_um:.4g}", w2=f"{sizes.w2_um:.4g}", l=0.13,
@@ -79,16 +92,22 @@ def deck_variables(sizes, network, vdd, freq_hz, duty, corner="tt", temp=27):
     )
 
 
-def simulate(folder, sizes, network, vdd, freq_hz, duty, corner="tt", temp=27):
-    log = ngspice.run_deck(folder, "switch_transient.sp", deck(sizes, network, vdd, freq_hz, duty, corner, temp))
-    figures = ngspice.require(ngspice.parse_results(log), ["points", "vds2_max", "vds1_max"])
-    columns = read_columns(Path(folder) / "switch_transient.txt", 4)
-    time, drain, output = columns[:, 0], columns[:, 1], columns[:, 3]
+def simulate(folder, sizes, network, vdd, freq_hz, duty, corner="tt", temp=27, driver=False):
+    log = ngspice.run_deck(folder, "switch_transient.sp",
+                           deck(sizes, network, vdd, freq_hz, duty, corner, temp, driver))
+    names = ["points", "vds2_max", "vds1_max"] + (["drive_power", "rise_time", "fall_time"] if driver else [])
+    figures = ngspice.require(ngspice.parse_results(log), names)
+    columns = read_columns(Path(folder) / "switch_transient.txt", 6)
+    time, drain, output, gate = columns[:, 0], columns[:, 1], columns[:, 3], columns[:, 5]
     period = 1 / freq_hz
     swing = fundamental(time, drain, period, WINDOW)
     load = fundamental(time, output, period, WINDOW)
-    return {"swing_v": swing, "output_power_w": load**2 / (2 * network.load_ohm),
-            "vds_peak_v": max(figures["vds2_max"], figures["vds1_max"])}
+    result = {"swing_v": swing, "output_power_w": load**2 / (2 * network.load_ohm),
+              "vds_peak_v": max(figures["vds2_max"], figures["vds1_max"]),
+              "duty": share_above(time, gate, vdd / 2, period, WINDOW)}
+    if driver:
+        result.update(drive_power_w=figures["drive_power"], rise_s=figures["rise_time"], fall_s=figures["fall_time"])
+    return result
 
 
 def predicted(model, sizes, vdd, duty, corner="tt", temp=27):
@@ -97,10 +116,17 @@ def predicted(model, sizes, vdd, duty, corner="tt", temp=27):
     return {"swing_v": point.swing_v, "output_power_w": point.output_power_w, "vds_peak_v": point.vds_peak_v}
 
 
-def compare(model_figures, simulated, tolerance=TOLERANCE):
+def predicted_drive(model, sizes, vdd, corner="tt", temp=27):
+    """Power of the last stage into G1, and its 10-90% edges, as the model takes them."""
+    rise, fall = model.edges(sizes, corner, temp, vdd)
+    return {"drive_power_w": model.g1_capacitance(sizes, corner, temp, vdd) * vdd**2 * model.freq_hz,
+            "rise_s": rise * math.log(9), "fall_s": fall * math.log(9)}
+
+
+def compare(model_figures, simulated, tolerance=TOLERANCE, names=("swing_v", "output_power_w")):
     """Relative errors of the model against the run; any beyond the tolerance fails."""
     errors = {}
-    for name in ("swing_v", "output_power_w"):
+    for name in names:
         if name not in model_figures or name not in simulated:
             raise PasizerError(f"figure {name} is missing")
         reference = simulated[name]

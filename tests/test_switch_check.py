@@ -99,6 +99,11 @@ def transient(tmp_path_factory):
     return predicted, simulated
 
 
+def test_ideal_pulse_duty_read_back(transient):
+    _, simulated = transient
+    assert simulated["duty"] == pytest.approx(sizing.DUTY, abs=0.002)
+
+
 def test_swing_and_pout_match_ngspice(transient):
     predicted, simulated = transient
     errors = switch_check.compare(predicted, simulated)
@@ -110,3 +115,38 @@ def test_vds_bound_is_conservative(transient):
     # run leaves it, so it may read high but never low
     predicted, simulated = transient
     assert simulated["vds_peak_v"] <= predicted["vds_peak_v"] <= simulated["vds_peak_v"] + 0.1
+
+
+# SIZED SWITCH PAIR DRIVEN BY THE LAST STAGE
+@pytest.fixture(scope="module")
+def driven(tmp_path_factory):
+    data = design_file.load()
+    sizer = sizing.Sizer(sizing.units.parse("-5dBm", "power"), data["vdd_v"], data["freq_hz"], data)
+    sizes, network = sizing.network_of(data, sizer.model)
+    folder = tmp_path_factory.mktemp("switch_driven")
+    simulated = switch_check.simulate(folder, sizes, network, data["vdd_v"], data["freq_hz"], sizing.DUTY,
+                                      driver=True)
+    return sizer.model, sizes, data["vdd_v"], simulated
+
+
+def test_drive_power_matches_ngspice(driven):
+    # The run's stage also carries its crowbar current, which the model leaves out
+    model, sizes, vdd, simulated = driven
+    errors = switch_check.compare(switch_check.predicted_drive(model, sizes, vdd), simulated, tolerance=0.15,
+                                  names=("drive_power_w",))
+    print({name: f"{value:+.1%}" for name, value in errors.items()})
+
+
+def test_edges_match_ngspice(driven):
+    model, sizes, vdd, simulated = driven
+    errors = switch_check.compare(switch_check.predicted_drive(model, sizes, vdd), simulated, tolerance=0.3,
+                                  names=("rise_s", "fall_s"))
+    print({name: f"{value:+.1%}" for name, value in errors.items()})
+
+
+def test_driven_swing_and_pout_match_ngspice(driven):
+    # The model is taken at the duty the run gives, with its own RC edges
+    model, sizes, vdd, simulated = driven
+    point = model.point(sizes, "tt", 27, vdd, simulated["duty"])
+    errors = switch_check.compare({"swing_v": point.swing_v, "output_power_w": point.output_power_w}, simulated)
+    print({name: f"{value:+.2%}" for name, value in errors.items()})
