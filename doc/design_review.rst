@@ -9,7 +9,8 @@ again and the change was reviewed (*Design review of the plan*, "Review of the
 change after the rise-time PMOS study", points 10 to 16). The tables below
 keep track of what covers each fault as the block is built.
 
-So far only the first cell, ``pa_switch``, exists, now in its second revision.
+So far only the first cell, ``pa_switch``, exists, now in its second revision,
+with the switch and last driver stage sized by ``pasizer size``.
 It contains the NAND, the control stage (a degenerated NMOS driven by VCTRL and
 a PMOS mirror whose output device is the rise-time PMOS), a five-stage driver
 whose first stage is starved by the rise-time PMOS, M1 and M2 drawn with
@@ -67,8 +68,12 @@ First review
      - The tool solves the swing from Ron/RL and duty and holds the Vds bound at
        the worst case of point 9. The hand estimate is now M1 of 5 um to 7 um
        into 1.1 kohm to 1.5 kohm.
-     - Not built yet. Step 2 (sizing model): test that the reported swing
-       matches a transient of the sized switch within 5%. Steps 4 and 5: rows
+     - Step 2, ``pasizer size``: the swing is solved from the tables' Ron and
+       the load, and ``tests/test_switch_check.py`` runs the sized M1/M2 with
+       the tool's network in ngspice; with an ideal 25% gate pulse the model's
+       swing is 1.28% and its Pout 2.61% above ngspice's (tolerance 5%), and
+       driven by the last stage 2.42% and 4.93% above (section "Sizing tool"
+       below). The sizes differ from the hand estimate. Steps 4 and 5: rows
        vds_tran, vds_supply and vds_ook.
    * - 4
      - Loop without a defined dominant pole
@@ -136,9 +141,14 @@ First review
      - The tool holds the bound at 30% duty, 1.25 V, each corner's Ron and
        threshold and the edge ring. VCTRL is clamped at 35% duty, short benches
        start near the settled state and the long forms keep the power-up case.
-     - Not built yet. Step 2: the worst-case bound in ``pasizer size``.
-       Steps 4 and 5: the vds rows. Step 8: power-up case of the long ook bench
-       in the crossings.
+     - Step 2: ``pasizer size`` holds 1.5 V less a 5 mV rounding allowance
+       at 30% duty and 1.25 V at each of nine corner-temperatures; the
+       committed sizes peak at 1.495 V (tt and ff, 0 C). The ring at the edge
+       is in the model as the harmonic ripple of the drain current, not as a
+       separate transient. ``tests/test_switch_check.py`` checks that the
+       model's Vds is not below ngspice's for the sized pair. Steps 4 and 5:
+       the vds rows. Step 8: power-up case of the long ook bench in the
+       crossings.
 
 Second review
 -------------
@@ -332,11 +342,11 @@ figures. Points that belong to the loop stay with step 3 (``duty_loop`` and
      - The control stage is referenced to VSS. VCTRL drives an NMOS
        (4/0.5 um) over 5 kohm of rppd, and a PMOS mirror (8/0.13 um) copies its
        current into the rise-time PMOS. The duty now rises with VCTRL.
-     - Control stage study: VCTRL at 25% lies between 0.577 V and 0.923 V over
-       the 18 conditions, with at most 1.80 points per 10 mV. The span rule is
+     - Control stage study: VCTRL at 25% lies between 0.582 V and 0.958 V over
+       the 18 conditions, with at most 1.85 points per 10 mV. The span rule is
        not met: VCTRL from 20% to 30% leaves the saturation range of a
        five-transistor amplifier with 50 mV to spare at 13 of 18 conditions,
-       by up to 202 mV at the low end (ff 85 C, 1.2 V) and 132 mV at the high
+       by up to 195 mV at the low end (ff 85 C, 1.2 V) and 171 mV at the high
        end (ss 0 C, 1.1 V). Listed as ``miss:rise_study:span`` in
        ``signoff/pending``, with the analysis below.
    * - 11
@@ -347,7 +357,7 @@ figures. Points that belong to the loop stay with step 3 (``duty_loop`` and
      - high
      - The VSS-referenced stage puts VCTRL high where the PMOS threshold is
        high (ss, cold) and low where it is low (ff, hot).
-     - Control stage study: VCTRL at 20% is at least 201 mV above the hold
+     - Control stage study: VCTRL at 20% is at least 206 mV above the hold
        PMOS's constant-current threshold at every condition (least at ff 0 C,
        1.2 V). The cost in phase margin and the power-up time at ss 0 C come
        with the loop study in step 3.
@@ -359,8 +369,8 @@ figures. Points that belong to the loop stay with step 3 (``duty_loop`` and
      - medium
      - The clamp acts on the duty, for example through a second comparison of
        the sense filter with a fixed fraction of VDDL.
-     - Confirmed by the control stage study: VCTRL at 35% runs from 0.710 V
-       (ff 85 C, 1.1 V) to 1.162 V (ss 0 C, 1.2 V). The clamp and its power-up
+     - Confirmed by the control stage study: VCTRL at 35% runs from 0.706 V
+       (ff 85 C, 1.1 V) to 1.167 V (ss 0 C, 1.2 V). The clamp and its power-up
        case come with ``duty_loop`` in step 3.
    * - 13
      - Unheld reference tap gives a false error at restart
@@ -371,8 +381,8 @@ figures. Points that belong to the loop stay with step 3 (``duty_loop`` and
      - The tap is held with the filter node by a matched switch and capacitor
        on the same DATA edges, with matched time constants.
      - Not built yet (step 3, hold study; step 5, ook bench). The control stage
-       study measures the VDDL load the step comes from: 215 uA to 262 uA at
-       25% duty, of which 39 uA to 60 uA flows in the control branch and stays
+       study measures the VDDL load the step comes from: 241 uA to 299 uA at
+       25% duty, of which 40 uA to 62 uA flows in the control branch and stays
        in OFF.
    * - 14
      - Near-settled start without VDDL, and the CI time
@@ -405,10 +415,13 @@ figures. Points that belong to the loop stay with step 3 (``duty_loop`` and
      - Five stages: the starved first stage, a second stage that turns the
        ramp into an edge, two sharpening stages and the last stage on VDD, G1
        in phase with RF_IN.
-     - Control stage study: at 25% every G1 pulse reaches at least 1.23 V (ss
-       85 C, 1.1 V), against 1.08 V, at every condition. The lowest peak at 20%
-       is 1.07 V (ss 0 C, 1.1 V) and at 30% 1.26 V; these two are reported, not
-       judged.
+     - Control stage study: at 25% every G1 pulse reaches at least 1.14 V (ss
+       at 1.1 V), against 1.08 V, at every condition. The lowest peak at 20%
+       is 0.94 V (ss 0 C, 1.1 V) and at 30% 1.22 V; these two are reported, not
+       judged by the study. With the last stage that ``pasizer size`` chose
+       (4.87/9.74 um, from 2.7/5.4 um) the 20% peak at ss 0 C, 1.1 V fell from
+       1.07 V; ``miss:sizing:gate_peak`` lists it against the sizing's own
+       0.9 VDD bound (section "Sizing tool").
 
 Control stage study
 -------------------
@@ -426,7 +439,10 @@ from ``python3 studies/rise_pmos/headroom.py``, which writes
 ``studies/rise_pmos/headroom.md``: the saturation-edge output range of a
 five-transistor amplifier (NMOS pair 1/1 um, PMOS mirror 2/1 um, 10 uA tail)
 with its inputs at three quarters of VDDL. Of the three amplifier sizings run
-there it has the widest range.
+there it has the widest range. The figures below are those of its run of
+2026-12-23 (about 29 minutes on six workers) on the cell with the last driver
+stage that ``pasizer size`` returned, 4.87/9.74 um; the earlier run with a
+2.7/5.4 um last stage chose the same control stage.
 
 .. list-table:: Chosen control stage (n4_r5k), figures from the study
    :header-rows: 1
@@ -438,44 +454,44 @@ there it has the widest range.
      - Points per 10 mV at 25%
      - Amplifier range (V)
    * - tt 27 C, 1.1 V
-     - 0.708
-     - 0.738
-     - 0.789
-     - 1.26
+     - 0.727
+     - 0.753
+     - 0.794
+     - 1.54
      - 0.538 to 0.874
    * - tt 27 C, 1.2 V
-     - 0.698
-     - 0.751
+     - 0.712
+     - 0.757
      - 0.825
-     - 0.78
+     - 0.88
      - 0.607 to 0.974
    * - ss 0 C, 1.1 V
-     - 0.899
-     - 0.921
-     - 0.967
-     - 1.55
+     - 0.934
+     - 0.958
+     - 1.006
+     - 1.59
      - 0.474 to 0.885
    * - ss 0 C, 1.2 V
-     - 0.879
-     - 0.923
-     - 1.000
-     - 0.87
+     - 0.907
+     - 0.944
+     - 1.010
+     - 1.04
      - 0.542 to 0.985
    * - ff 85 C, 1.1 V
-     - 0.537
-     - 0.577
+     - 0.548
+     - 0.582
      - 0.633
-     - 1.01
+     - 1.18
      - 0.624 to 0.851
    * - ff 85 C, 1.2 V
-     - 0.542
-     - 0.594
+     - 0.549
+     - 0.597
      - 0.667
-     - 0.84
+     - 0.86
      - 0.694 to 0.951
 
 The chosen stage meets the gain, monotonic, full-swing and threshold rules at
-all 18 conditions, and the gain at VDDL = VDD = 1.2 V is 0.78, 0.87 and 0.84
+all 18 conditions, and the gain at VDDL = VDD = 1.2 V is 0.88, 1.04 and 0.86
 points per 10 mV at tt 27 C, ss 0 C and ff 85 C. It misses only the span rule.
 The other three candidates miss it by more, and each misses the gain, the
 threshold or the monotonic rule as well.
@@ -484,10 +500,10 @@ The span rule cannot be met by resizing this stage, for two reasons that add:
 
 - The VCTRL a given duty needs moves with the control NMOS's gate-source
   voltage and with the starving current, and both rise at ss and at cold. At
-  VDDL = 1.1 V, VCTRL at 25% is 0.344 V higher at ss 0 C than at ff 85 C. The
-  control branch carries 58.1 uA there against 39.3 uA, so the rppd drop
-  (286 and 234 ohm per square over 19.2 squares) accounts for 0.142 V and the
-  NMOS's gate-source voltage for the other 0.20 V.
+  VDDL = 1.1 V, VCTRL at 25% is 0.376 V higher at ss 0 C than at ff 85 C. The
+  control branch carries 61.5 uA there against 39.9 uA, so the rppd drop
+  (286 and 234 ohm per square over 19.2 squares) accounts for 0.158 V and the
+  NMOS's gate-source voltage for the other 0.22 V.
 - The amplifier's floor is its inputs less an NMOS gate-source voltage, so it
   moves the other way: it is highest at ff 85 C, where VCTRL is lowest. With
   50 mV at each end the 18 windows only overlap from 0.744 V to 0.795 V.
@@ -496,7 +512,7 @@ A larger resistor lowers the gain but lifts the whole span (n4_r7k does not
 reach 20% at ss 0 C, 1.1 V inside the sweep), and a smaller resistor or a wider NMOS lowers the
 span but raises the gain and brings VCTRL at ff within 150 mV of the hold
 PMOS's threshold. The loop amplifier of step 3 therefore needs an output range
-of about 0.49 V to 1.05 V over both VDDL values, which a single NMOS-pair stage
+of about 0.50 V to 1.06 V over both VDDL values, which a single NMOS-pair stage
 with its inputs at 0.75 VDDL does not give. A second gain stage with a
 common-source output, or a reference and sense path at a lower common mode,
 are the two ways to look at first. In the assumed amplifier the diode-side pair
@@ -504,7 +520,97 @@ NMOS is itself at or past its saturation edge at the peak gain at most
 conditions at 1.1 V (``headroom.md``, column m1), which the loop's own
 amplifier must also avoid.
 
-Below 20% the duty falls faster than at 25%, by up to about 4 points per
-10 mV between 15% and 20% (ss at 1.1 V), and the pulse vanishes within about
-20 mV below 15%. These runs are schematic runs with ideal
+Below 20% the duty falls faster than at 25%, by up to about 3.6 points per
+10 mV between 15% and 20% (ss 85 C, 1.1 V). These runs are schematic runs with ideal
 supplies, no loop and no mismatch.
+
+Sizing tool
+-----------
+
+Step 2 brought ``pasizer tables`` and ``pasizer size`` (README, section
+"Sizing"). The committed design is the answer of ``pasizer size --pout -5dBm
+--vdd 1.2 --freq 2.44GHz``, run on 2026-12-23 on the tables committed under
+``tables/`` (7.9 s on this machine); ``tests/test_sizing.py`` runs the same
+command and fails if its answer differs from ``design/ook_pa.json``. The
+figures below are the model's, not a transient of the block.
+
+.. list-table:: Sizes and predicted figures of the committed design
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - M1, M2 (L = 0.13 um)
+     - 14.22 um in 9 fingers, 42.56 um in 28 fingers
+   * - Last driver stage
+     - NMOS 4.87 um, PMOS 9.74 um
+   * - Drain load, network efficiency
+     - 485 ohm, 85.1%
+   * - Feed inductor, shunt C, series L, DC block
+     - 24.27 nH, 0.515 pF, 11.99 nH, 2.692 pF (Q 40 and 200)
+   * - Pout at ss 85 C, tt 27 C (25% duty)
+     - -5.00 dBm, -2.84 dBm
+   * - Drain efficiency, global efficiency (tt 27 C)
+     - 48.3%, 34.6%
+   * - Optimum duty (tt 27 C)
+     - 35.4%
+   * - H2 and H3 below the carrier at the load (tt 27 C)
+     - 24.4 dB, 37.9 dB
+   * - Largest Vds of M2 (30% duty, 1.25 V)
+     - 1.495 V at tt 0 C and ff 0 C
+
+What this run shows for the plan:
+
+- The switch is 14.22/42.56 um into 485 ohm, not the hand estimate's 5 um to
+  7 um into 1.1 kohm to 1.5 kohm (*onenodepasizer architecture*, section
+  "The block"). The Vds bound is held where the swing is largest (30% duty,
+  1.25 V, 0 C: 0.964 V at tt), while Pout is held where it is smallest (25%,
+  1.2 V, ss 85 C), so the swing at the slow point is only about 0.60 V and the
+  load must be low to give -5 dBm from it; a low load needs a wide switch to
+  keep Ron/RL small. The match loses 14.9% at Q 40 and 200, with the feed
+  inductor's branch through the 5 ohm shared resistance set to 5% of the load
+  conductance, which the hand estimate left out.
+- The model's optimum duty is 35.4%, above the 20% to 30% of the letter. The
+  front end's VDDL power is a fixed figure measured at 25% duty (the control
+  stage study) and the loop bias is an estimate of 15 uA, so the 302 uW they
+  take at tt 27 C does not fall with the duty, and Pout rises with it faster
+  than the drain loss. Whether ngspice agrees is the sizing study bench of
+  step 7 (rows sizing_efficiency and sizing_optimum_duty, still pending).
+- H2 at the load is 24.4 dB below the carrier with the two-element match,
+  against the 35 dB of the stretch row h2. A second low-pass section or a
+  series resonator would be needed to reach it; the row is judged by the tran
+  bench of step 4 and stays pending until then.
+- The Vds of the model is conservative: it takes the node between M1 and M2
+  at VDD less a constant-current threshold, and the ngspice run of the sized
+  pair leaves that node higher. ``tests/test_switch_check.py`` holds the
+  model's peak between ngspice's and 0.1 V above it.
+- The drive power of the last stage is 8.4% under the ngspice run of the same
+  stage driving the sized pair (tolerance 15%), since the model leaves out the
+  crowbar current; the 10-90% rise of G1 is 21.4% faster in the model and
+  the fall 3.9% slower (tolerance 30%). With the last stage in place of the
+  ideal pulse, the swing and Pout of the model taken at the run's duty are
+  2.42% and 4.93% above ngspice's, close to the 5% tolerance of the test.
+
+- The front end's VDDL current in the model is the control stage study's
+  227.6 uA, measured with a last stage of 2.7/5.4 um, moved to the sized
+  4.87/9.74 um by the change of the last stage's input capacitance. That step
+  is 30.65 uA in the model against 37.25 uA in ngspice when a sharp-edged
+  fourth stage drives each last stage (tolerance 30%). In the committed cell
+  at tt 27 C, VDDL 1.1 V and VCTRL 0.74 V the model's 258.25 uA stands
+  against 243.96 uA from the study's current check (tolerance 15%), 5.9%
+  high. A likely cause, not measured apart, is the fourth stage's own crowbar
+  current, fed by the slow third stage, which falls as its load grows and
+  which the model leaves out.
+- The G1 peak that the sizing holds at 20% duty at ss (0.9 VDD) is taken with
+  an ideal input to the last stage, where the model gives 1.200 V. The whole
+  committed chain, with the fourth stage on a loaded VDDL of 1.1 V, peaks at
+  0.980 V at 20% at ss 0 C (``tests/test_rise_pmos_study.py``, interpolated
+  between VCTRL points 5 mV apart), because the fourth stage, now at fanout
+  two, does not pull the last stage's input to the rail within a narrow pulse.
+  This is listed as ``miss:sizing:gate_peak``. The last stage changes again
+  with the sense inverter of step 3 (sense accuracy study), and the model of
+  the gate will then need the fourth stage's edge as well as the last one's.
+
+These figures come from ``pytest tests/test_switch_check.py -s`` and
+``pytest tests/test_rise_pmos_study.py -s -k front_end`` on the committed
+design, 2026-12-23, ngspice-45. None of them includes layout
+parasitics, the loop, or mismatch.

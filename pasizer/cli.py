@@ -55,8 +55,9 @@ def command_size(args):
 
     for line in sizing.table_lines(result, target):
         print(line)
-    sizing.write_design(data, args.out)
-    print(f"wrote {args.out}")
+    out = args.out or args.design
+    sizing.write_design(data, out)
+    print(f"wrote {out}")
     print(f"wrote {sizing.plot(result, args.plot)}")
 
 
@@ -100,8 +101,9 @@ def main(argv=None):
     size.add_argument("--vdd", required=True, help="supply, e.g. 1.2 or 1.2V")
     size.add_argument("--freq", required=True, help="carrier, e.g. 2.44GHz or 2440MHz")
     size.add_argument("--kit", help="process kit; the design file's when left out")
-    size.add_argument("--design", type=Path, default=design_file.DEFAULT_PATH)
-    size.add_argument("--out", type=Path, default=design_file.DEFAULT_PATH)
+    size.add_argument("--design", type=Path, default=design_file.DEFAULT_PATH,
+                      help="design file read for the kit, the driver and the power figures")
+    size.add_argument("--out", type=Path, help="where the sized design is written; the --design file when left out")
     size.add_argument("--plot", type=Path, default=Path("build/sizing/efficiency_vs_duty.png"))
     size.add_argument("--tables", type=Path, default=TABLES_FOLDER, help="device tables of `pasizer tables`")
     size.set_defaults(run=command_size)

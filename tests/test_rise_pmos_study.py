@@ -3,6 +3,9 @@ from pathlib import Path
 
 import pytest
 
+from pasizer import design as design_file
+from pasizer import sizing, spice
+
 RUNNER = Path(__file__).resolve().parents[1] / "studies" / "rise_pmos" / "run.py"
 spec = importlib.util.spec_from_file_location("rise_pmos_run", RUNNER)
 run = importlib.util.module_from_spec(spec)
@@ -234,3 +237,58 @@ def test_hand_resistance_follows_the_passives():
     assert run.hand_degeneration(CONTROL, "res_wcs") > run.hand_degeneration(CONTROL, "res_typ")
     with pytest.raises(KeyError):
         run.hand_degeneration(CONTROL, "res_nokit")
+
+
+# THE SIZING MODEL'S FRONT-END CURRENT AGAINST THE COMMITTED CELL
+def test_model_front_end_current_matches_the_cell(tmp_path, monkeypatch):
+    # The model's VDDL current of the NAND, the control stage and the first four stages is a figure
+    # measured with another last stage, moved to the sized one; the study's current check runs the
+    # committed cell at the same condition.
+    monkeypatch.setattr(run, "BUILD", tmp_path)
+    design = design_file.load()
+    figures = run.current_check(spice.environment(RUNNER.parent), design)
+    measured = -figures["supply0"]
+
+    sizer = sizing.Sizer(sizing.units.parse("-5dBm", "power"), design["vdd_v"], design["freq_hz"], design)
+    sizes, _ = sizing.network_of(design, sizer.model)
+    corner, temp, vddl = run.CHECK_CONDITION
+    point = sizer.model.point(sizes, corner, temp, design["vdd_v"], sizing.DUTY)
+    loop_bias = design["power"]["loop_bias_ua"] * 1e-6
+    model = (point.loop_power_w - design["vdd_v"] * loop_bias) / design["power"]["front_end_vddl_v"]
+    assert design["power"]["front_end_vddl_v"] == vddl
+    print(f"front-end VDDL current {model * 1e6:.2f} uA in the model, {measured * 1e6:.2f} uA in ngspice")
+    assert abs(model / measured - 1) <= 0.15
+
+
+# THE SIZING'S G1 PEAK AT 20% AGAINST THE WHOLE DRIVER CHAIN
+GATE_CONDITION = ("ss", 0, 1.1)
+GATE_VCTRL = (0.925, 0.930, 0.935, 0.940, 0.945)  # around 20% at this condition in the study
+
+
+@pytest.fixture(scope="module")
+def chain_at_twenty(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("chain") / run.condition_name(GATE_CONDITION)
+    points = run.run_points(spice.environment(RUNNER.parent), folder, GATE_CONDITION, list(GATE_VCTRL),
+                            run.COMMITTED_NETLIST.read_text())
+    design = design_file.load()
+    sizer = sizing.Sizer(sizing.units.parse("-5dBm", "power"), design["vdd_v"], design["freq_hz"], design)
+    sizes, _ = sizing.network_of(design, sizer.model)
+    corner, temp, _ = GATE_CONDITION
+    model_peak = sizer.model.gate(sizes, corner, temp, design["vdd_v"], sizing.GATE_DUTY)[1]
+    return points, model_peak
+
+
+def test_chain_points_bracket_twenty_percent(chain_at_twenty):
+    points, _ = chain_at_twenty
+    assert run.pulse_bracket(points, 100 * sizing.GATE_DUTY) is not None
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed as miss:sizing:gate_peak in signoff/pending")
+def test_chain_reaches_the_sizings_gate_bound(chain_at_twenty):
+    # The sizing holds G1's peak at 20% duty at ss to 0.9 VDD with an ideal input to the last stage;
+    # the committed chain, fed from a loaded VDDL of 1.1 V, is checked against the same bound
+    points, model_peak = chain_at_twenty
+    peak = run.value_at(points, 100 * sizing.GATE_DUTY, "lowest_peak")
+    print(f"G1 peak at 20%: {peak:.3f} V in ngspice, {model_peak:.3f} V in the model")
+    assert peak >= sizing.GATE_SHARE * run.VDD

@@ -1,5 +1,6 @@
 import json
 import math
+import os
 import shutil
 import time
 from pathlib import Path
@@ -23,11 +24,16 @@ def run(arguments, tmp_path):
 
 # THE COMMITTED DESIGN
 def test_committed_design_is_the_tools_answer(tmp_path, capsys):
+    """Without --out the answer goes back into the --design file, here a copy dated 1970."""
+    out, plot = tmp_path / "design.json", tmp_path / "plot.png"
+    shutil.copy(ROOT / "design" / "ook_pa.json", out)
+    os.utime(out, (0, 0))
     start = time.monotonic()
-    code, out, plot = run(COMMAND, tmp_path)
+    code = cli.main(COMMAND + ["--design", str(out), "--plot", str(plot)])
     elapsed = time.monotonic() - start
     printed = capsys.readouterr().out
     assert code == 0
+    assert out.stat().st_mtime > 0 and f"wrote {out}" in printed
     assert json.loads(out.read_text()) == json.loads((ROOT / "design" / "ook_pa.json").read_text())
     assert plot.stat().st_size > 1000
     assert "global efficiency, tt 27 C" in printed and "Vds margin" in printed

@@ -1,10 +1,12 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from pasizer import PasizerError, sizing, switch_check
+from pasizer import PasizerError, ngspice, sizing, spice, switch_check
 from pasizer import design as design_file
+from pasizer.model import fingers
 
 PERIOD = 1 / 2.44e9
 
@@ -150,3 +152,41 @@ def test_driven_swing_and_pout_match_ngspice(driven):
     point = model.point(sizes, "tt", 27, vdd, simulated["duty"])
     errors = switch_check.compare({"swing_v": point.swing_v, "output_power_w": point.output_power_w}, simulated)
     print({name: f"{value:+.2%}" for name, value in errors.items()})
+
+
+# INPUT CHARGE OF THE LAST STAGE
+STAGE_INPUT = Path(__file__).parent / "cases" / "model"
+
+
+def vddl_current(folder, design, last_wn, last_wp, sizes, vddl, vdd):
+    period = 1 / design["freq_hz"]
+    driver = design["driver"]
+    deck = spice.environment(STAGE_INPUT).get_template("stage_input.sp.j2").render(
+        mos_lib="mos_tt", temp=27, vddl=vddl, vdd=vdd, delay=0, edge=switch_check.EDGE_S,
+        flat=period / 2 - switch_check.EDGE_S, period=period, l=driver["l_um"],
+        stage4={"wn": driver["wn_um"][3], "wp": driver["wp_um"][3]}, last={"wn": last_wn, "wp": last_wp},
+        w1=f"{sizes.w1_um:.4g}", fingers1=fingers(sizes.w1_um), drain=vdd / 2,
+        step=1e-12, stop=12 * period, window_start=4 * period)
+    log = ngspice.run_deck(folder, "stage_input.sp", deck)
+    return -ngspice.require(ngspice.parse_results(log), ["vddl_current"])["vddl_current"]
+
+
+def test_last_stage_input_charge_matches_ngspice(tmp_path):
+    # The model moves the front end's VDDL current, measured with one last stage, to another by the
+    # change of the last stage's input capacitance times VDDL and the carrier. Here the fourth stage,
+    # fed with a sharp edge so that its own crowbar current is small, drives both last stages.
+    design = design_file.load()
+    sizer = sizing.Sizer(sizing.units.parse("-5dBm", "power"), design["vdd_v"], design["freq_hz"], design)
+    sizes, _ = sizing.network_of(design, sizer.model)
+    power = design["power"]
+    vddl, vdd = power["front_end_vddl_v"], design["vdd_v"]
+    measured = (vddl_current(tmp_path / "sized", design, sizes.last_wn_um, sizes.last_wp_um, sizes, vddl, vdd)
+                - vddl_current(tmp_path / "measured", design, power["measured_last_wn_um"],
+                               power["measured_last_wp_um"], sizes, vddl, vdd))
+    model = sizer.model
+    step = (model.last_stage_input(sizes.last_wn_um, sizes.last_wp_um, sizes.driver_l_um, "tt", 27, vddl)
+            - model.last_stage_input(power["measured_last_wn_um"], power["measured_last_wp_um"],
+                                     sizes.driver_l_um, "tt", 27, vddl)) * vddl * model.freq_hz
+    print(f"VDDL current step {step * 1e6:.2f} uA in the model, {measured * 1e6:.2f} uA in ngspice")
+    assert measured > 0
+    assert abs(step / measured - 1) <= 0.3

@@ -27,13 +27,26 @@ Ports of `pa_switch`, in netlist order:
 | G1 | M1 gate, to the loop's sense inverter |
 | PA_OUT | drain of M2, to the off-chip drain inductor and match |
 
-The switch sizes in `design/ook_pa.json` are a hand start from the design review's estimate (M1 6 um in 4 fingers, M2 12 um in 8 fingers, lengths 0.13 um), which `pasizer size` will replace. The control stage and the driver come from the rise-time study below.
+The sizes of M1, M2 and the last driver stage in `design/ook_pa.json` are those that `pasizer size` returned (next section): M1 14.22 um in 9 fingers, M2 42.56 um in 28 fingers, lengths 0.13 um, last stage NMOS 4.87 um and PMOS 9.74 um. The control stage and the first four driver stages come from the rise-time study below.
+
+## Sizing
+
+| command | what it does |
+|---|---|
+| `pasizer tables [--workers N] [--out DIR]` | sweeps sg13_lv_nmos and sg13_lv_pmos in batch ngspice at tt, ss and ff and at 0, 27 and 85 C (L of 0.13, 0.5 and 1 um; Vgs and Vds from 0 to 1.5 V; Vsb to 1.2 V), on a 3 um device of two fingers, and writes ID, gm, gds, Cgg, Cgd and Cdb per um, a threshold table and `manifest.json`, which records the command; an AC run checks the capacitances against the admittance of the device |
+| `pasizer size --pout -5dBm --vdd 1.2 --freq 2.44GHz` | sizes M1, M2, the last driver stage and the off-chip drain network, prints a table, writes the design file and plots the predicted global efficiency against duty (`build/sizing/efficiency_vs_duty.png`) |
+
+`--pout` takes dBm, W, mW or uW, `--freq` Hz, kHz, MHz or GHz, and `--vdd` volts with or without the V. `--design` names the design file that the driver, the kit and the power figures are read from, and the answer goes back into it unless `--out` names another file. A supply or frequency outside the tables' range (0 V to 1.5 V with 50 mV to spare for the worst case, 10 MHz to 20 GHz), an unknown or missing unit, a missing or garbled table, a kit other than ihp-sg13g2 (the tests use `nokit`) or a Pout that cannot be reached (the message gives the largest that can) stop it with a message, and nothing is written.
+
+The model: the drain efficiency of a switch of resistance Ron conducting for the duty cycle into a high-Q tuned load is derived in sympy in `pasizer/efficiency.py` and kept as code. The sizing model in `pasizer/model.py` replaces the constant Ron by the tables' current of the M1/M2 stack (M2's threshold with its body effect), drives M1's gate with the RC edge of the last driver stage sized from the tables, and adds the drain current's harmonics through the network's impedance. The network (`pasizer/network.py`) is a feed inductor from the drain to the supply through the 5 ohm shared resistance, a shunt capacitor at the drain, and a series inductor into 50 ohm behind a DC block, at Q 40 for inductors and 200 for capacitors. Global efficiency is Pout over the drain power, the last stage's switched charge at VDD, and the VDDL power of the front end and the loop: the front end's VDDL current is the control stage study's figure, moved by the change in the last stage's input capacitance, and the loop's bias is an estimate of 15 uA (the `power` section of the design file). scipy maximises global efficiency at tt 27 C and 25% duty with Pout at the target at ss (0, 27 and 85 C), M2's Vds at most 1.5 V at 30% duty and 1.25 V at every corner and temperature, and G1 reaching 0.9 VDD at 20% duty at ss, for M2/M1 ratios of 1.5, 2 and 3; the fingers are then put on the layout grid and the load solved again.
+
+The run of `pasizer size --pout -5dBm --vdd 1.2 --freq 2.44GHz` on 2026-12-23 (7.9 s) gave the committed design: drain load 485 ohm, feed inductor 24.27 nH, shunt 0.515 pF, series 11.99 nH, DC block 2.692 pF, network efficiency 85.1%, Pout -5.00 dBm at ss 85 C and -2.84 dBm at tt 27 C, drain efficiency 48.3% and global efficiency 34.6% at tt 27 C, optimum duty 35.4%, and a largest Vds of 1.495 V. These are model figures; `doc/design_review.rst`, section "Sizing tool", says what they mean for the plan and how they compare with ngspice. The tables take 4.1 MB of CSV; `pasizer tables --workers 4` made them in about 7 s.
 
 ## Layout
 
 `pasizer layout` draws every device with the kit's Magic generators. The small devices sit in one row, each in its own guard ring, in an order read from the netlist: the NAND and the control stage, then the driver chain from the first stage to G1, then the other devices, and M1 and M2 close the row at the PA_OUT edge. Drains, sources and ring taps rise on Metal2 to a channel of Metal3 tracks above the row, gates fall on Metal2 to a second channel below it, and a net that needs both channels crosses the row on Metal2 in a gap between devices. M1 and M2 are drawn with the generator's fingers (the netlist's w is the total, the generator's the width of one finger) and have their own wide Metal3 bars on VSS, on the node between them (X) and on PA_OUT up to the cell edge. The MIM capacitors sit beyond the NAND end of the row. A first Magic run draws each device alone so that its terminals can be read back, and the placement and wiring are computed from that geometry. A KLayout step then adds the EXTBlock layer that Magic leaves out of the rppd. The cell is extracted with `parasitics = "rc"`, so wire resistance in the switch path is in the extracted netlist.
 
-The `signoff run` of 2026-12-23 on this layout gave an area of 4647.8 um2 for `pa_switch`, with drc, lvs (23 devices, 8 ports) and pex passed.
+The `signoff run` of 2026-12-23 on this layout, with the switch and last stage that `pasizer size` returned, gave an area of 5157.5 um2 for `pa_switch`, with drc, lvs (23 devices, 8 ports) and pex passed.
 
 ## Set-up
 
@@ -48,13 +61,13 @@ The flow needs ngspice, Magic, Netgen and KLayout with the IHP SG13G2 PDK under 
 
 ## Studies
 
-Each study renders its own decks, runs ngspice in batch with one folder and one thread a run, and writes a `results.md` beside its script. They need ngspice, the kit and a Python with Jinja2 (the `.venv` of `make test` has it), and they are not part of `make test`: pytest runs only their log parsers, duty arithmetic and choices, on written cases.
+Each study renders its own decks, runs ngspice in batch with one folder and one thread a run, and writes a `results.md` beside its script. They need ngspice, the kit and a Python with Jinja2 (the `.venv` of `make test` has it), and they are not part of `make test`: pytest runs their log parsers, duty arithmetic and choices on written cases, and two short runs of the control stage study's deck on the committed cell (the sizing model's VDDL current and its G1 peak at 20%, section Tests).
 
 | command | what it found (its own run, ngspice-45) |
 |---|---|
 | `python3 studies/vddl_filter/run.py` | a 20 ns VDDL filter passes 22.75 mV of the 100 mV, 50 MHz aggressor at typical passives and 27.72 mV at best case, against a 10 mV budget; 50 ns at typical passives passes 9.37 mV |
 | `python3 studies/rise_pmos/headroom.py` | the saturation-edge output range of a five-transistor loop amplifier with its inputs at 0.75 VDDL, for three sizings, and the hold PMOS threshold, at the 18 conditions of the control stage study; for the widest sizing (pair 1/1 um, 10 uA) the range is 0.23 V to 0.44 V wide, with its floor highest at ff 85 C (0.624 V at VDDL = 1.1 V) |
-| `python3 studies/rise_pmos/run.py` | duty against VCTRL for four control stages at tt, ss and ff with their passives, 0, 27 and 85 C, and VDDL of 1.1 V and 1.2 V; the chosen stage (NMOS 4/0.5 um over 5 kohm, mirror 8/0.13 um) needs 0.577 V to 0.923 V for 25%, gives at most 1.80 points per 10 mV there and full-swing pulses, but its 20% to 30% span leaves the amplifier range above by up to 202 mV (about 55 minutes on seven workers) |
+| `python3 studies/rise_pmos/run.py` | duty against VCTRL for four control stages at tt, ss and ff with their passives, 0, 27 and 85 C, and VDDL of 1.1 V and 1.2 V; the chosen stage (NMOS 4/0.5 um over 5 kohm, mirror 8/0.13 um) needs 0.582 V to 0.958 V for 25%, gives at most 1.85 points per 10 mV there and G1 pulses of at least 1.14 V there, but its 20% to 30% span leaves the amplifier range by up to 195 mV (run of 2026-12-23 on the sized last stage, about 29 minutes on six workers) |
 
 `doc/design_review.rst` keeps the tables of the reviews of the plan and what these studies mean for the loop.
 
@@ -63,6 +76,8 @@ Each study renders its own decks, runs ngspice in batch with one folder and one 
 `.ci/run` installs the system packages it needs, runs `make test` and prints `signoff/pending`. It fails when pytest or `signoff run` fails.
 
 pytest covers the design file's bad inputs (missing or garbled file, missing key, zero or negative size, a fractional finger count, an even stage count, the kit name `nokit`), every template rendered with one variable removed, the ports, device count and wiring of the rendered netlist, the Magic file reader, finger handling and row order of the layout, the EXTBlock step, the ngspice runner and result parser, the pulse reader, and the studies' measurement code and choices.
+
+For the sizing tool, pytest compares the tables' NMOS ID, gm and Cgg with a direct ngspice operating point at a grid point (within 1%) and at a cell centre (within the interpolation error that the table's own curvature bounds), compares the sympy drain result with a numerical integration of the switch current at three points and with hand calculations (the Ron to 0 limit and one finite Ron), runs `pasizer size` against the committed design and times it, refuses each kind of bad input, picks the worst Vds and the smallest Pout from unequal values in both orders, and puts the Vds bound just past its limit. `tests/test_switch_check.py` runs the sized M1/M2 with the tool's network in ngspice, first with an ideal 25% gate pulse and then driven by the last stage, and holds the model's swing and Pout within 5% of the run's, its drive power within 15%, its edges within 30%, and its Vds peak between the run's and 0.1 V above it. Two more runs check the front end's VDDL current that the model adds to the budget: the step that a wider last stage brings (within 30% of ngspice), and the whole figure against the committed cell at the rise-time study's check point (within 15%). A last run puts the committed driver chain at 20% duty at ss 0 C with VDDL at 1.1 V against the sizing's G1 bound of 0.9 VDD; it peaks at 0.980 V, and the case is kept as an expected failure (`xfail`, strict) under `miss:sizing:gate_peak` in `signoff/pending`, so that it fails CI once it passes and the row must go.
 
 The two planted faults of the layout are in `tests/faults/` and are run by `signoff run` on a copy of the project: a cascode gate shorted to its drain in the layout only, caught by lvs, and a via2 cut too close to another, caught by drc.
 
