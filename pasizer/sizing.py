@@ -382,3 +382,10 @@ def network_of(design, model):
                           values["series_inductor_nh"] * 1e-9, values["dc_block_pf"] * 1e-12,
                           model.drain_capacitance(sizes, "tt", 27, model.vdd), model.freq_hz,
                           values["q_inductor"], values["q_capacitor"], values["load_ohm"], values["supply_ohm"])
+
+
+def committed(design, folder=tables.TABLES):
+    """The model at a sized design file's own supply and carrier, with the sizes and network it holds."""
+    model = Model(design["freq_hz"], design["vdd_v"], budget_from(design), folder=folder)
+    sizes, network = network_of(design, model)
+    return model, sizes, network

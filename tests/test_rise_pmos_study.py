@@ -249,15 +249,14 @@ def test_model_front_end_current_matches_the_cell(tmp_path, monkeypatch):
     figures = run.current_check(spice.environment(RUNNER.parent), design)
     measured = -figures["supply0"]
 
-    sizer = sizing.Sizer(sizing.units.parse("-5dBm", "power"), design["vdd_v"], design["freq_hz"], design)
-    sizes, _ = sizing.network_of(design, sizer.model)
+    model, sizes, _ = sizing.committed(design)
     corner, temp, vddl = run.CHECK_CONDITION
-    point = sizer.model.point(sizes, corner, temp, design["vdd_v"], sizing.DUTY)
+    point = model.point(sizes, corner, temp, design["vdd_v"], sizing.DUTY)
     loop_bias = design["power"]["loop_bias_ua"] * 1e-6
-    model = (point.loop_power_w - design["vdd_v"] * loop_bias) / design["power"]["front_end_vddl_v"]
+    front_end = (point.loop_power_w - design["vdd_v"] * loop_bias) / design["power"]["front_end_vddl_v"]
     assert design["power"]["front_end_vddl_v"] == vddl
-    print(f"front-end VDDL current {model * 1e6:.2f} uA in the model, {measured * 1e6:.2f} uA in ngspice")
-    assert abs(model / measured - 1) <= 0.15
+    print(f"front-end VDDL current {front_end * 1e6:.2f} uA in the model, {measured * 1e6:.2f} uA in ngspice")
+    assert abs(front_end / measured - 1) <= 0.15
 
 
 # THE SIZING'S G1 PEAK AT 20% AGAINST THE WHOLE DRIVER CHAIN
@@ -271,10 +270,9 @@ def chain_at_twenty(tmp_path_factory):
     points = run.run_points(spice.environment(RUNNER.parent), folder, GATE_CONDITION, list(GATE_VCTRL),
                             run.COMMITTED_NETLIST.read_text())
     design = design_file.load()
-    sizer = sizing.Sizer(sizing.units.parse("-5dBm", "power"), design["vdd_v"], design["freq_hz"], design)
-    sizes, _ = sizing.network_of(design, sizer.model)
+    model, sizes, _ = sizing.committed(design)
     corner, temp, _ = GATE_CONDITION
-    model_peak = sizer.model.gate(sizes, corner, temp, design["vdd_v"], sizing.GATE_DUTY)[1]
+    model_peak = model.gate(sizes, corner, temp, design["vdd_v"], sizing.GATE_DUTY)[1]
     return points, model_peak
 
 

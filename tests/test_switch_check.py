@@ -93,11 +93,10 @@ def test_missing_or_empty_figure():
 @pytest.fixture(scope="module")
 def transient(tmp_path_factory):
     data = design_file.load()
-    sizer = sizing.Sizer(sizing.units.parse("-5dBm", "power"), data["vdd_v"], data["freq_hz"], data)
-    sizes, network = sizing.network_of(data, sizer.model)
+    model, sizes, network = sizing.committed(data)
     folder = tmp_path_factory.mktemp("switch_transient")
     simulated = switch_check.simulate(folder, sizes, network, data["vdd_v"], data["freq_hz"], sizing.DUTY)
-    predicted = switch_check.predicted(sizer.model, sizes, data["vdd_v"], sizing.DUTY)
+    predicted = switch_check.predicted(model, sizes, data["vdd_v"], sizing.DUTY)
     return predicted, simulated
 
 
@@ -123,12 +122,11 @@ def test_vds_bound_is_conservative(transient):
 @pytest.fixture(scope="module")
 def driven(tmp_path_factory):
     data = design_file.load()
-    sizer = sizing.Sizer(sizing.units.parse("-5dBm", "power"), data["vdd_v"], data["freq_hz"], data)
-    sizes, network = sizing.network_of(data, sizer.model)
+    model, sizes, network = sizing.committed(data)
     folder = tmp_path_factory.mktemp("switch_driven")
     simulated = switch_check.simulate(folder, sizes, network, data["vdd_v"], data["freq_hz"], sizing.DUTY,
                                       driver=True)
-    return sizer.model, sizes, data["vdd_v"], simulated
+    return model, sizes, data["vdd_v"], simulated
 
 
 def test_drive_power_matches_ngspice(driven):
@@ -176,14 +174,12 @@ def test_last_stage_input_charge_matches_ngspice(tmp_path):
     # change of the last stage's input capacitance times VDDL and the carrier. Here the fourth stage,
     # fed with a sharp edge so that its own crowbar current is small, drives both last stages.
     design = design_file.load()
-    sizer = sizing.Sizer(sizing.units.parse("-5dBm", "power"), design["vdd_v"], design["freq_hz"], design)
-    sizes, _ = sizing.network_of(design, sizer.model)
+    model, sizes, _ = sizing.committed(design)
     power = design["power"]
     vddl, vdd = power["front_end_vddl_v"], design["vdd_v"]
     measured = (vddl_current(tmp_path / "sized", design, sizes.last_wn_um, sizes.last_wp_um, sizes, vddl, vdd)
                 - vddl_current(tmp_path / "measured", design, power["measured_last_wn_um"],
                                power["measured_last_wp_um"], sizes, vddl, vdd))
-    model = sizer.model
     step = (model.last_stage_input(sizes.last_wn_um, sizes.last_wp_um, sizes.driver_l_um, "tt", 27, vddl)
             - model.last_stage_input(power["measured_last_wn_um"], power["measured_last_wp_um"],
                                      sizes.driver_l_um, "tt", 27, vddl)) * vddl * model.freq_hz

@@ -35,8 +35,7 @@ def _layout_variables():
 
 def _check_variables():
     data = design.load()
-    model = sizing.Sizer(1e-3, data["vdd_v"], data["freq_hz"], data).model
-    sizes, network = sizing.network_of(data, model)
+    _, sizes, network = sizing.committed(data)
     return switch_check.deck_variables(sizes, network, data["vdd_v"], data["freq_hz"], 0.25)
 
 
