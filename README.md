@@ -81,4 +81,4 @@ For the sizing tool, pytest compares the tables' NMOS ID, gm and Cgg with a dire
 
 The two planted faults of the layout are in `tests/faults/` and are run by `signoff run` on a copy of the project: a cascode gate shorted to its drain in the layout only, caught by lvs, and a via2 cut too close to another, caught by drc.
 
-CI time on two cores: 61.5 s wall clock, from one run on 2026-12-23 of `env HOME=<empty folder> taskset -c 0,1 bash .ci/run` in a fresh clone of the commit that brought the second revision of `pa_switch`. The apt packages were already installed on that machine, so their download is not in the figure; the Python packages were installed into a new `.venv`. It ran 288 pytest cases and ended in SIGNOFF OPEN, with the lock not applicable because the clone had no `../shared` beside it. The first revision's run took 49.9 s. The limit is 60 minutes; the benches still to come will take most of it.
+CI time on two cores: 105.7 s wall clock, from one run on 2026-12-23 of `env HOME=<empty folder> taskset -c 0,1 bash .ci/run` in a fresh clone of commit d0ce2a8, the sizing tool's last code change. The apt packages were already installed on that machine, so their download is not in the figure; the Python packages were installed into a new `.venv`. It ran 523 pytest cases and one expected failure, and ended in SIGNOFF OPEN, with the lock not applicable because the clone had no `../shared` beside it. The second revision of `pa_switch`, before the sizing tool, took 61.5 s. The limit is 60 minutes; the benches still to come will take most of it.
