@@ -329,6 +329,16 @@ class Model:
         figures = self.constants(corner, temp, vdd, l_um)
         return wn_um * (figures["cgg_n"] + figures["cgd_n"]) + wp_um * (figures["cgg_p"] + figures["cgd_p"])
 
+    def front_end_current(self, sizes, corner, temp):
+        """VDDL current of the NAND, control stage and VDDL driver stages, moved from the last stage it was
+        measured with to the sized one by the change of that stage's input charge."""
+        budget = self.budget
+        vddl = budget.front_end_vddl_v
+        extra_input = (self.last_stage_input(sizes.last_wn_um, sizes.last_wp_um, sizes.driver_l_um, corner, temp, vddl)
+                       - self.last_stage_input(budget.front_end_last_wn_um, budget.front_end_last_wp_um,
+                                               sizes.driver_l_um, corner, temp, vddl))
+        return budget.front_end_a + extra_input * vddl * self.freq_hz
+
     def edges(self, sizes, corner, temp, vdd):
         figures = self.constants(corner, temp, vdd, sizes.driver_l_um)
         load = self.g1_capacitance(sizes, corner, temp, vdd, miller=1)
@@ -379,12 +389,6 @@ class Model:
         output = network.efficiency * swing**2 / (2 * load)
         dc = float(np.real(fourier(current, 0)))
         drive = self.g1_capacitance(sizes, corner, temp, vdd) * vdd**2 * self.freq_hz
-        budget = self.budget
-        vddl = budget.front_end_vddl_v
-        extra_input = (self.last_stage_input(sizes.last_wn_um, sizes.last_wp_um, sizes.driver_l_um, corner, temp, vddl)
-                       - self.last_stage_input(budget.front_end_last_wn_um, budget.front_end_last_wp_um,
-                                               sizes.driver_l_um, corner, temp, vddl))
-        front = vddl * budget.front_end_a + extra_input * vddl**2 * self.freq_hz
-        loop = front + vdd * budget.loop_bias_a
+        loop = self.budget.front_end_vddl_v * self.front_end_current(sizes, corner, temp) + vdd * self.budget.loop_bias_a
         return Point(corner, temp, vdd, duty, swing, dc, output, vdd * dc, drive, loop, peak, vds_peak, x_off,
                      harmonic_db)

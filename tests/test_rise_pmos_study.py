@@ -251,9 +251,7 @@ def test_model_front_end_current_matches_the_cell(tmp_path, monkeypatch):
 
     model, sizes, _ = sizing.committed(design)
     corner, temp, vddl = run.CHECK_CONDITION
-    point = model.point(sizes, corner, temp, design["vdd_v"], sizing.DUTY)
-    loop_bias = design["power"]["loop_bias_ua"] * 1e-6
-    front_end = (point.loop_power_w - design["vdd_v"] * loop_bias) / design["power"]["front_end_vddl_v"]
+    front_end = model.front_end_current(sizes, corner, temp)
     assert design["power"]["front_end_vddl_v"] == vddl
     print(f"front-end VDDL current {front_end * 1e6:.2f} uA in the model, {measured * 1e6:.2f} uA in ngspice")
     assert abs(front_end / measured - 1) <= 0.15

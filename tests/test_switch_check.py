@@ -180,9 +180,7 @@ def test_last_stage_input_charge_matches_ngspice(tmp_path):
     measured = (vddl_current(tmp_path / "sized", design, sizes.last_wn_um, sizes.last_wp_um, sizes, vddl, vdd)
                 - vddl_current(tmp_path / "measured", design, power["measured_last_wn_um"],
                                power["measured_last_wp_um"], sizes, vddl, vdd))
-    step = (model.last_stage_input(sizes.last_wn_um, sizes.last_wp_um, sizes.driver_l_um, "tt", 27, vddl)
-            - model.last_stage_input(power["measured_last_wn_um"], power["measured_last_wp_um"],
-                                     sizes.driver_l_um, "tt", 27, vddl)) * vddl * model.freq_hz
+    step = model.front_end_current(sizes, "tt", 27) - model.budget.front_end_a
     print(f"VDDL current step {step * 1e6:.2f} uA in the model, {measured * 1e6:.2f} uA in ngspice")
     assert measured > 0
     assert abs(step / measured - 1) <= 0.3
