@@ -4,9 +4,10 @@ PY := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SIGNOFF ?= signoff
 
-CELLS := pa_switch
+CELLS := pa_switch duty_loop ook_pa
+DRAWN := pa_switch
 NETLISTS := $(CELLS:%=build/cells/%.spice)
-GDS := $(CELLS:%=build/gds/%.gds)
+GDS := $(DRAWN:%=build/gds/%.gds)
 
 .PHONY: all netlists layout gds cells venv test clean
 .SECONDARY:
@@ -24,14 +25,14 @@ $(VENV)/installed: pyproject.toml
 # Rendered under build/; `make cells` copies them over the committed ones after a design change.
 netlists: $(NETLISTS)
 
-build/cells/%.spice: design/ook_pa.json templates/cells/%.spice.j2 pasizer/*.py | venv
+build/cells/%.spice: design/ook_pa.json templates/cells/*.spice.j2 pasizer/*.py | venv
 	$(PY) -m pasizer.cli netlist --out build/cells
 
 cells: $(NETLISTS)
 	cp $(NETLISTS) cells/
 
 # LAYOUT
-layout: $(CELLS:%=build/layout/%.tcl)
+layout: $(DRAWN:%=build/layout/%.tcl)
 
 build/layout/pa_switch.tcl: build/cells/pa_switch.spice pasizer/layout/*.py templates/layout/*.j2 | venv
 	$(PY) -m pasizer.cli layout --netlist $< --out build/layout

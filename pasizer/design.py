@@ -36,6 +36,66 @@ SCHEMA = {
     "cascode_bias.r_l_um": "size",
     "cascode_bias.c_w_um": "size",
     "cascode_bias.c_l_um": "size",
+    "loop.bias.load_w_um": "size",
+    "loop.bias.load_l_um": "size",
+    "loop.bias.diode_w_um": "size",
+    "loop.bias.diode_l_um": "size",
+    "loop.bias.mirror_w_um": "size",
+    "loop.bias.mirror_l_um": "size",
+    "loop.sense.wp_um": "inverters",
+    "loop.sense.wn_um": "inverters",
+    "loop.sense.l_um": "size",
+    "loop.filter.r_w_um": "size",
+    "loop.filter.r_l_um": "size",
+    "loop.filter.c_w_um": "size",
+    "loop.filter.c_l_um": "size",
+    "loop.reference.w_um": "size",
+    "loop.reference.l_um": "size",
+    "loop.reference.count": "ladder",
+    "loop.clamp_reference.count": "ladder",
+    "loop.buffer.tail_w_um": "size",
+    "loop.buffer.tail_l_um": "size",
+    "loop.buffer.pair_w_um": "size",
+    "loop.buffer.pair_l_um": "size",
+    "loop.buffer.mirror_w_um": "size",
+    "loop.buffer.mirror_l_um": "size",
+    "loop.data_inverter.wp_um": "size",
+    "loop.data_inverter.wn_um": "size",
+    "loop.data_inverter.l_um": "size",
+    "loop.hold.vctrl_w_um": "size",
+    "loop.hold.filter_w_um": "size",
+    "loop.hold.l_um": "size",
+    "loop.amplifier.tail_w_um": "size",
+    "loop.amplifier.tail_l_um": "size",
+    "loop.amplifier.pair_w_um": "size",
+    "loop.amplifier.pair_l_um": "size",
+    "loop.amplifier.sink_w_um": "size",
+    "loop.amplifier.sink_l_um": "size",
+    "loop.amplifier.source_w_um": "size",
+    "loop.amplifier.source_l_um": "size",
+    "loop.vctrl_cap.c_w_um": "size",
+    "loop.vctrl_cap.c_l_um": "size",
+    "loop.clamp.tail_w_um": "size",
+    "loop.clamp.tail_l_um": "size",
+    "loop.clamp.pair_w_um": "size",
+    "loop.clamp.pair_l_um": "size",
+    "loop.clamp.mirror_w_um": "size",
+    "loop.clamp.mirror_l_um": "size",
+    "loop.clamp.inverter_wp_um": "size",
+    "loop.clamp.inverter_wn_um": "size",
+    "loop.clamp.inverter_l_um": "size",
+    "loop.clamp.switch_w_um": "size",
+    "loop.clamp.switch_l_um": "size",
+    "loop.clamp.sink_w_um": "size",
+    "loop.clamp.sink_l_um": "size",
+    "top.vddl.r_w_um": "size",
+    "top.vddl.r_l_um": "size",
+    "top.vddl.gate_w_um": "size",
+    "top.vddl.gate_l_um": "size",
+    "top.vddl.gate_count": "units",
+    "top.vdd.gate_w_um": "size",
+    "top.vdd.gate_l_um": "size",
+    "top.vdd.gate_count": "units",
 }
 
 
@@ -74,6 +134,18 @@ def validate(data):
                 raise PasizerError(f"design file: '{key}' must list an odd number of stage widths, three or more")
             for index, item in enumerate(value):
                 _check_size(f"{key}[{index}]", item)
+        elif kind == "inverters":
+            # An even count keeps the sense output in phase with G1
+            if not isinstance(value, list) or len(value) != 2:
+                raise PasizerError(f"design file: '{key}' must list the widths of the two sense inverters")
+            for index, item in enumerate(value):
+                _check_size(f"{key}[{index}]", item)
+        elif kind == "units":
+            if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+                raise PasizerError(f"design file: '{key}' must be a whole number of devices, one or more, not {value!r}")
+        elif kind == "ladder":
+            if isinstance(value, bool) or not isinstance(value, int) or value < 2:
+                raise PasizerError(f"design file: '{key}' must be a whole number of PMOS, two or more, not {value!r}")
     if len(data["driver"]["wn_um"]) != len(data["driver"]["wp_um"]):
         raise PasizerError("design file: 'driver.wn_um' and 'driver.wp_um' list different numbers of stages")
     check_kit(data["kit"])

@@ -2,8 +2,8 @@ import copy
 
 import pytest
 
-from pasizer import PasizerError, design, sizing, switch_check, tables
-from pasizer.netlist import render_cell
+from pasizer import PasizerError, bench, design, sizing, switch_check, tables
+from pasizer.netlist import cell_variables, render_cell
 from pasizer.spice import ENVIRONMENT, render
 
 import jinja2
@@ -20,6 +20,11 @@ def _cell_variables():
         "control": data["control"],
         "cascode_bias": data["cascode_bias"],
     }
+
+
+def _loop_cell_variables(cell):
+    variables = cell_variables(cell, design.load())
+    return {"template": f"templates/cells/{cell}.spice.j2", "design_path": "design/ook_pa.json", **variables}
 
 
 def _layout_variables():
@@ -41,6 +46,9 @@ def _check_variables():
 
 TEMPLATES = {
     "cells/pa_switch.spice.j2": _cell_variables,
+    "cells/duty_loop.spice.j2": lambda: _loop_cell_variables("duty_loop"),
+    "cells/ook_pa.spice.j2": lambda: _loop_cell_variables("ook_pa"),
+    "benches/board.sp.j2": lambda: bench.board_variables(design.load(), aggressor=True),
     "layout/devices.tcl.j2": lambda: {"devices": [{"name": "XM1", "generator": "sg13_lv_nmos", "params": "w 6.0"}]},
     "layout/cell.tcl.j2": _layout_variables,
     "tables/sweep.sp.j2": lambda: tables.sweep_variables("sg13_lv_nmos", "tt", 27),
