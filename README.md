@@ -4,15 +4,30 @@ A 2.4 GHz on-off-keyed transmitter power amplifier for energy-harvested sensor n
 
 ## The block
 
-`ook_pa` is made of three cells. Only `pa_switch` is built so far.
+`ook_pa` is made of three cells. `pa_switch` is drawn and signed off for drc, lvs and pex; `duty_loop` and `ook_pa` exist as schematics and are listed in `signoff/ook_pa.toml` without a layout.
 
 | cell | contents | state |
 |---|---|---|
 | `pa_switch` | OOK NAND (RF_IN, DATA), control stage (degenerated NMOS, PMOS mirror, mirror gate MIM), five-stage driver whose first stage is starved by the rise-time PMOS, switch M1 and cascode M2 as multi-finger devices, cascode gate rppd and cap_cmim decoupling | schematic and layout, drc, lvs and pex clean |
-| `duty_loop` | sense inverter, RC filter, differential pair, four-PMOS reference, VCTRL storage and hold switches | not built |
-| `ook_pa` | `pa_switch`, `duty_loop`, VDDL filter, decoupling and pins | not built |
+| `duty_loop` | two sense inverters on G1 and an rppd/MIM filter, four-PMOS reference with a follower and a matched filter on its lowest tap, symmetric amplifier with a PMOS input pair, VCTRL MIM with a PMOS hold switch, NMOS hold switches on the filter and the tap, duty clamp (three-PMOS ladder, comparator, switched sink) and its bias | schematic |
+| `ook_pa` | `pa_switch`, `duty_loop`, the VDDL filter (rppd into NMOS gate capacitance), VDD decoupling and the ports | schematic |
 
-With DATA high the NAND passes RF_IN, and five inverters bring it to the M1 gate (G1) in phase. VCTRL sets the current of an NMOS with an rppd in its source, and a PMOS mirror copies that current into the rise-time PMOS, which feeds the first inverter's pull-up. The rising edge of the first stage is therefore slowed by an amount that VCTRL sets, the four stages behind it square the edge up again, and the pulse at G1 is shorter than half a period. The duty rises with VCTRL. The mirror gate is decoupled to VDDL, so the rise-time PMOS keeps its source-gate voltage when VDDL moves. With DATA low the NAND output stays high and M1 stays off. The NAND, the control stage and the first four stages run from VDDL, the filtered supply that the loop side provides, and the last stage runs from VDD. The cascode gate is tied to VDD through the rppd and held by the MIM capacitor.
+With DATA high the NAND passes RF_IN, and five inverters bring it to the M1 gate (G1) in phase. VCTRL sets the current of an NMOS with an rppd in its source, and a PMOS mirror copies that current into the rise-time PMOS, which feeds the first inverter's pull-up. The rising edge of the first stage is therefore slowed by an amount that VCTRL sets, the four stages behind it square the edge up again, and the pulse at G1 is shorter than half a period. The duty rises with VCTRL. The mirror gate is decoupled to VDDL, so the rise-time PMOS keeps its source-gate voltage when VDDL moves. With DATA low the NAND output stays high and M1 stays off. The NAND, the control stage and the first four stages run from VDDL, the filtered supply, and the last stage runs from VDD. The cascode gate is tied to VDD through the rppd and held by the MIM capacitor.
+
+In `duty_loop` two inverters on VDDL copy the G1 pulse in phase, and the rppd/MIM filter averages it to about the duty times VDDL (node F). Four identical diode-connected PMOS, each in a well of its own tied to its source, divide VDDL, and their lowest node sits at a quarter of VDDL. A follower copies that tap into an rppd/MIM equal to the sense filter (node T), so both inputs of the amplifier see a VDDL change with the same time constant. The amplifier has a PMOS input pair, which suits the low common mode, and a symmetric output that drives VCTRL with gm times T less F, so the loop settles where the sensed duty is 25%. Its output swings to about 0.1 V of either rail, which covers the VCTRL that the control stage needs at every corner. VCTRL is held on a MIM to VSS. While DATA is low a PMOS switch, driven from an inverter on DATA, disconnects the amplifier from VCTRL, and two NMOS switches on DATA hold F and T. A second ladder of three PMOS gives a third of VDDL, and when F rises above it a comparator and an inverter switch a current sink onto the amplifier output, which pulls the duty down (clamp near 33%). In `ook_pa` VDDL is made from VDD through an rppd into NMOS gate capacitance.
+
+Ports of `ook_pa`, in netlist order:
+
+| port | use |
+|---|---|
+| VDD | 1.2 V supply; the same board node feeds the off-chip drain inductor |
+| VSS | ground |
+| RF_IN | 2.44 GHz rail-to-rail square wave |
+| DATA | OOK data, high transmits |
+| PA_OUT | drain of M2, to the off-chip drain inductor and match |
+| VCTRL | loop control node, brought out for test; left open in use |
+
+`duty_loop` has the ports VDDL, VSS, G1, DATA and VCTRL. The loop's sizes are in the `loop` section of `design/ook_pa.json` and the top cell's in `top`; the loop studies below chose them.
 
 Ports of `pa_switch`, in netlist order:
 
