@@ -52,8 +52,6 @@ SCHEMA = {
     "loop.reference.w_um": "size",
     "loop.reference.l_um": "size",
     "loop.reference.count": "ladder",
-    "loop.reference.c_w_um": "size",
-    "loop.reference.c_l_um": "size",
     "loop.clamp_reference.count": "ladder",
     "loop.buffer.tail_w_um": "size",
     "loop.buffer.tail_l_um": "size",

@@ -38,7 +38,7 @@ def test_loop_device_count_follows_the_design():
         # bias 2, sense 2, buffer 2, data inverter 1, hold 2, amplifier 4, clamp 5
         "sg13_lv_nmos": 2 + 2 + 2 + 1 + 2 + 4 + 5,
         "rppd": 2,
-        "cap_cmim": 3 + loop["reference"]["count"] + loop["clamp_reference"]["count"],
+        "cap_cmim": 3,
     })
     assert Counter(device["model"] for device in _cell("duty_loop", data)["devices"]) == expected
 
@@ -76,9 +76,6 @@ def test_reference_ladder_has_each_bulk_on_its_source(count):
         assert drain == gate and source == bulk
     for upper, lower in zip(ladder, ladder[1:]):
         assert upper[0] == lower[2]
-    for unit, (drain, _, source, _) in enumerate(ladder, 1):
-        assert devices[f"XCR{unit}"]["nodes"] == [source, drain]
-        assert devices[f"XCR{unit}"]["params"] == devices["XCR1"]["params"]
     assert f"XMR{count + 1}" not in devices
     assert devices["XMTA"]["nodes"][1] == ladder[-1][2]   # buffer input on the lowest tap
 

@@ -337,22 +337,25 @@ def report(powerups, high_starts, loops, version, minutes, workers):
         f"0.6 V. The settled figures are the means of the last {BLOCK * 1e9:g} ns, and the run counts as settled when "
         f"that block and the one before differ by under {SETTLED_SPREAD:g} points. The settling time is the end of the "
         f"last window of {WINDOW_PERIODS} RF periods whose duty lies more than {SETTLE_BAND:g} point from the settled "
-        "duty. The largest duty is that of the widest single G1 pulse that starts after the first "
+        "duty. The tap column compares the buffered tap with a quarter of the mean VDDL; at ss 0 C the "
+        "ladder's diodes run on a few nA and the tap is still settling when the run ends. The largest duty is that of "
+        "the widest single G1 pulse that starts after the first "
         f"{SUPPLY_START * 1e9:g} ns, against the 35% that the clamp must hold. The supply steps to 1.2 V at time zero "
         "while VDDL still rises through its filter, and the last driver stage, on VDD, then holds G1 high until the "
         "stages on VDDL come up; that first pulse is given apart as G1 high at start.",
         "",
         "## Power-up from the rails",
         "",
-        "| condition | duty (%) | lock error (points) | settling (ns) | largest duty (%) | G1 high at start (ns) | VDDL (V) | tap T (V) | filter F (V) | VCTRL (V) | rules missed |",
-        "|---|---|---|---|---|---|---|---|---|---|---|",
+        "| condition | duty (%) | lock error (points) | settling (ns) | largest duty (%) | G1 high at start (ns) | VDDL (V) | tap T (V) | T - VDDL/4 (mV) | filter F (V) | VCTRL (V) | rules missed |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for (corner, temp), powerup in powerups.items():
         missed = verdicts(powerup, loops.get((corner, temp)))
         missed += ["clamp"] if powerup.largest > CLAMP_LIMIT else []
         lines.append(f"| {corner} {temp} C | {powerup.duty:.2f} | {lock_error(powerup):+.2f} | "
                      f"{powerup.settle_s * 1e9:.0f} | {powerup.largest:.1f} | {powerup.start_high * 1e9:.2f} | "
-                     f"{powerup.vddl:.4f} | {powerup.tap:.4f} | {powerup.filter:.4f} | "
+                     f"{powerup.vddl:.4f} | {powerup.tap:.4f} | {(powerup.tap - powerup.vddl / 4) * 1e3:+.1f} | "
+                     f"{powerup.filter:.4f} | "
                      f"{powerup.vctrl:.4f} | {', '.join(missed) or 'none'} |")
     lines += ["", f"Rules: lock within {LOCK_BAND:g} point of {LOCK_TARGET:g}%, settled within {SETTLE_BAND:g} point "
               f"inside {SETTLE_LIMIT * 1e6:g} us of power-up, and the last two blocks within {SETTLED_SPREAD:g} points.",
