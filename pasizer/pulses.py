@@ -108,7 +108,7 @@ def pulse_train(time, values, level, period, periods):
     duty = _time_above(edges, start, stop) / (stop - start) * 100
 
     widths, peaks = [], []
-    inside = [t for t in rises if t < stop - 1e-15]
+    inside = [t for t in rises if t < stop - PERIOD_TOLERANCE * period]
     for rise in inside:
         fall = next((t for t, rising in edges if not rising and t > rise), None)
         if fall is None:

@@ -118,3 +118,15 @@ def test_missing_waveform_fails(tmp_path):
 def test_garbled_waveform_fails(tmp_path, rows, message):
     with pytest.raises(SimulationError, match=message):
         pulses.read_waveform(write(tmp_path / "g1.txt", rows))
+
+
+def test_rise_a_hair_before_the_window_end_is_not_a_pulse():
+    # Rises exactly one period apart; the rise after the window's last period lands 1 fs short of its end
+    period = 400e-12
+    time, values = [], []
+    for k in range(22):
+        rise = k * period + 1e-15 * (k == 20) * -1
+        time += [rise - 1e-13, rise, rise + 100e-12, rise + 100e-12 + 1e-13]
+        values += [0.0, 1.2, 1.2, 0.0]
+    train = pulses.pulse_train(time, values, 0.6, period, 20)
+    assert train.regular and len(train.widths) == 20

@@ -1,0 +1,353 @@
+#!/usr/bin/env python3
+
+import argparse
+import hashlib
+import subprocess
+import sys
+import time as clock
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+STUDY = Path(__file__).resolve().parent
+ROOT = STUDY.parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(STUDY))
+
+from periods import (LEVEL, PERIOD, SETTLE_BAND, VDD, Pulse, largest, period_pulses,  # noqa: E402
+                     settle_time, window_duty)
+from pasizer import bench, devices as device_list  # noqa: E402
+from pasizer import design as design_file  # noqa: E402
+from pasizer import ngspice, pulses  # noqa: E402
+from pasizer.ngspice import SimulationError  # noqa: E402
+from pasizer.spice import environment as jinja_environment  # noqa: E402
+
+BUILD = ROOT / "build" / "studies" / "clamp"
+RESULTS = STUDY / "results.md"
+COMMAND = "python3 studies/clamp/run.py"
+WORKERS = 2
+
+# CONDITIONS
+CONDITIONS = (("ss", 0), ("ff", 85), ("tt", 27))
+# F, then VCTRL and AO, at t = 0; T starts at 0 V in every case
+STARTS = {"zero": (0.0, 0.0), "filter_high": (VDD, 0.0), "control_high": (VDD, VDD)}
+BLOCK_NETS = ("vdd", "0", "rf", "data", "pa_out", "vctrl")  # XBLOCK line of the board
+
+# RULES
+DUTY_LIMIT = 35.0  # percent, any single RF period
+VDS_LIMIT = 1.5
+
+# RUN LENGTH
+TSTEP = 4e-12
+TSTOP = 1.5e-6
+SETTLED_WINDOW = 100e-9  # settled duty is the mean pulse width over the last window
+# Points between the last window and the one before it. The limit is tight because the reference ladder
+# settles over microseconds at ss 0 C; a tail of up to 500 ns then has under 0.1 point to go.
+DRIFT_LIMIT = 0.02
+LATE = 100e-9  # second |Vds| figure from here on, after the supply step has rung out
+DUTY_LATE = 10e-9  # second duty figure from here on, once VDDL is up behind its filter
+LADDER_SHARE = 0.251  # N3 over VDDL above which the ladder is taken as still settling
+NODES = ("vctrl", "vddl", "filter", "tap", "ladder")  # waveform files, F, T and N3 under their own names
+
+
+# MEASUREMENT
+@dataclass(frozen=True)
+class Startup:
+    peak: Pulse  # widest pulse of the run, None if there is none
+    late_peak: Pulse  # widest from DUTY_LATE on
+    over: tuple  # pulses wider than the limit from DUTY_LATE on: count, first and last rise
+    settled: float  # percent
+    drift: float  # points, last window against the one before
+    settle: float  # s from power-up, None if never inside the band
+    vds: float  # V, whole run
+    device: str
+    late_vds: float  # V, from LATE on
+    late_device: str
+    ends: dict  # V, mean of each node over the settled window
+    by_device: tuple  # (whole run, from LATE on) for every device, in the order of the device list
+
+
+def judge(startup, duty_limit=DUTY_LIMIT, vds_limit=VDS_LIMIT, drift_limit=DRIFT_LIMIT):
+    """Verdicts of one run; a run without a single pulse fails the duty rules, being undecided."""
+    return {
+        "duty": startup.peak is not None and startup.peak.width <= duty_limit,
+        "late_duty": startup.late_peak is not None and startup.late_peak.width <= duty_limit,
+        "vds": startup.vds <= vds_limit,
+        "late_vds": startup.late_vds <= vds_limit,
+        "settled": startup.settle is not None and abs(startup.drift) <= drift_limit,
+    }
+
+
+def worst_vds(figures, devices):
+    """The largest |Vds| and the device that has it."""
+    if len(figures) != len(devices):
+        raise SimulationError(f"{len(figures)} Vds figures for {len(devices)} devices")
+    value, device = max(zip(figures, devices), key=lambda pair: pair[0])
+    return value, device.path
+
+
+def read_startup(folder, devices, stop=TSTOP, window=SETTLED_WINDOW):
+    path = folder / "powerup.log"
+    if not path.is_file():
+        raise SimulationError(f"{folder}: no ngspice log")
+    results = ngspice.parse_results(path.read_text())
+    count = len(devices)
+    names = [f"vds_{part}{k}" for part in ("run", "late") for k in range(count)] + ["devices"]
+    figures = ngspice.require(results, names)
+    if round(figures["devices"]) != count:
+        raise SimulationError(f"{folder}: the deck measured {figures['devices']:g} devices, not {count}")
+    whole = [figures[f"vds_run{k}"] for k in range(count)]
+    late = [figures[f"vds_late{k}"] for k in range(count)]
+    vds, device = worst_vds(whole, devices)
+    late_vds, late_device = worst_vds(late, devices)
+
+    time, values = pulses.read_waveform(folder / "g1.txt")
+    if time[-1] < stop * (1 - 1e-6):
+        raise SimulationError(f"{folder}: G1 ends at {time[-1] * 1e9:.1f} ns, not {stop * 1e9:.1f} ns")
+    train = period_pulses(time, values)
+    end = train[-1].rise + PERIOD if train else stop
+    settled = window_duty(train, end - window, end)
+    drift = settled - window_duty(train, end - 2 * window, end - window)
+    later = [pulse for pulse in train if pulse.rise >= DUTY_LATE]
+    wide = [pulse.rise for pulse in later if pulse.width > DUTY_LIMIT]
+    over = (len(wide), wide[0], wide[-1]) if wide else (0, None, None)
+    ends = {node: window_mean(folder / f"{node}.txt", end - window, end) for node in NODES}
+    return Startup(largest(train), largest(later), over, settled, drift, settle_time(train, settled), vds, device, late_vds,
+                   late_device, ends, tuple(zip(whole, late)))
+
+
+def window_mean(path, start, stop):
+    time, values = pulses.read_waveform(path)
+    return bench.time_average(time, values, start, stop)
+
+
+# RUNS
+def seconds(value):
+    return f"{value * 1e12:.4f}p"
+
+
+def case_name(condition, start):
+    corner, temp = condition
+    return f"{corner}_{temp}C_{start}"
+
+
+def deck_for(environment, design, condition, start, devices, probes=()):
+    corner, temp = condition
+    saves = ["v(xblock.g1)", "v(vctrl)", "v(xblock.vddl)", "v(xblock.xloop.f)", "v(xblock.xloop.t)",
+             "v(xblock.xloop.n3)"]
+    saves += [f"v({net})" for net in device_list.saved_nets(devices) if f"v({net})" not in saves]
+    return environment.get_template("powerup.sp.j2").render(
+        case=case_name(condition, start), **bench.corner_variables(corner, temp), board=bench.board(design),
+        vdd=f"{VDD:g}", filter_start=f"{STARTS[start][0]:g}", control_start=f"{STARTS[start][1]:g}", saves=saves,
+        devices=devices, probes=probes,
+        tstep=seconds(TSTEP), tstop=seconds(TSTOP), late=seconds(LATE))
+
+
+def earlier_log(folder, deck, files):
+    paths = [folder / "powerup.sp", folder / "powerup.log"] + [folder / name for name in files]
+    if not all(path.is_file() for path in paths):
+        return None
+    if paths[0].read_text() != deck or any((folder / name).read_text() != text for name, text in files.items()):
+        return None
+    return paths[1].read_text()
+
+
+def run_case(environment, design, files, devices, condition, start, reuse, read_only=False):
+    folder = BUILD / case_name(condition, start)
+    deck = deck_for(environment, design, condition, start, devices)
+    began = clock.monotonic()
+    earlier = earlier_log(folder, deck, files) if reuse or read_only else None
+    if earlier is None and read_only:
+        raise SimulationError(f"{folder}: no earlier run with this deck and these netlists")
+    if earlier is None:
+        ngspice.run_deck(folder, "powerup.sp", deck, files)
+    print(f"{case_name(condition, start)}: {clock.monotonic() - began:.0f} s", flush=True)
+    return read_startup(folder, devices)
+
+
+def selected(names):
+    if not names:
+        return list(CONDITIONS)
+    chosen = [condition for condition in CONDITIONS if f"{condition[0]}_{condition[1]}C" in names]
+    if len(chosen) != len(names):
+        raise SystemExit(f"unknown condition among {', '.join(names)}")
+    return chosen
+
+
+def design_version(path=design_file.DEFAULT_PATH):
+    """Short SHA-256 of the design file, with the commit when it is the committed design file."""
+    digest = hashlib.sha256(Path(path).read_bytes()).hexdigest()[:12]
+    if Path(path).resolve() != (ROOT / design_file.DEFAULT_PATH).resolve():
+        return f"SHA-256 {digest}, read from {path}"
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                                text=True, check=True).stdout.strip()
+        clean = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", str(design_file.DEFAULT_PATH)],
+                               cwd=ROOT).returncode == 0
+    except (OSError, subprocess.CalledProcessError):
+        return f"SHA-256 {digest}"
+    return f"SHA-256 {digest}, as committed in {commit}" if clean else f"SHA-256 {digest}, not committed"
+
+
+# REPORT
+def nanoseconds(value):
+    return "not settled" if value is None else f"{value * 1e9:.0f}"
+
+
+def verdict(ok):
+    return "meets" if ok else "misses"
+
+
+def widest(pulse):
+    return ("-", "-") if pulse is None else (f"{pulse.width:.2f}", f"{pulse.rise * 1e9:.2f}")
+
+
+def span(over):
+    count, first, last = over
+    return "-" if not count else f"{first * 1e9:.1f} to {last * 1e9:.1f}"
+
+
+def write_results(table, devices, version, design, missing, command=COMMAND):
+    late = f"{LATE * 1e9:.0f} ns"
+    duty_late = f"{DUTY_LATE * 1e9:.0f} ns"
+    lines = [
+        "# Duty clamp at power-up",
+        "",
+        f"Generated by `{command}` with {version}. Edits are overwritten.",
+        "",
+        f"Cells rendered from design/ook_pa.json ({design}).",
+        "",
+        "We run the whole `ook_pa` on the board (5 ohm supply, drain network, 50 ohm load) with DATA high and "
+        f"RF_IN a {1e-9 / PERIOD:.2f} GHz square. The run starts with `uic` from 0 V everywhere, so the supply "
+        "steps up at t = 0. The tap filter T always starts at 0 V. There are three starts:",
+        "",
+        "- zero: the filter node F, VCTRL and the amplifier output AO start at 0 V.",
+        f"- filter_high: F starts at {VDD:g} V, so the duty clamp sees a high duty first. VCTRL and AO start at 0 V.",
+        f"- control_high: F, VCTRL and AO start at {VDD:g} V, so the driver begins at its widest duty and the "
+        "clamp must pull VCTRL down.",
+        "",
+        f"Each run is {TSTOP * 1e6:g} us at a {TSTEP * 1e12:g} ps maximum step.",
+        "",
+        f"The duty of an RF period is the width of its G1 pulse above {LEVEL:g} V (pulse widths of "
+        "`pasizer.pulses.pulse_train`), and a period without a pulse counts as 0%. A pulse that stays high for "
+        "longer than one period reads above 100%. The settled duty is the mean over the last "
+        f"{SETTLED_WINDOW * 1e9:.0f} ns, and the drift is that mean less the one of the "
+        f"{SETTLED_WINDOW * 1e9:.0f} ns before. The settling time runs from t = 0 to the first pulse after which "
+        f"every pulse stays within {SETTLE_BAND:g} point of the settled duty. A run counts as settled when the drift "
+        f"is within {DRIFT_LIMIT:g} point. The largest |Vds| is taken for each of the {len(devices)} MOS devices of "
+        "`ook_pa` listed by `pasizer.devices`, including the MOS capacitors. Duty is given over the whole run and "
+        f"again from {duty_late} on, once VDDL is up. |Vds| is given over the whole run and again from {late} on, "
+        "after the supply step has rung out.",
+        "",
+        "## Rules",
+        "",
+        f"- The duty of any single RF period never exceeds {DUTY_LIMIT:g}%.",
+        f"- Every MOS device keeps |Vds| within {VDS_LIMIT:g} V.",
+        "",
+        "## Duty",
+        "",
+        f"| run | largest duty (%) | at (ns) | largest from {duty_late} (%) | at (ns) | periods above "
+        f"{DUTY_LIMIT:g}% from {duty_late} | first and last (ns) | settled duty (%) | drift (points) "
+        f"| settling time (ns) | rule, whole run | rule, from {duty_late} |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    verdicts = {name: judge(startup) for name, startup in table.items()}
+    for name, startup in table.items():
+        lines.append(
+            f"| {name} | {' | '.join(widest(startup.peak))} | {' | '.join(widest(startup.late_peak))} "
+            f"| {startup.over[0]} | {span(startup.over)} | {startup.settled:.2f} | {startup.drift:+.2f} | {nanoseconds(startup.settle)} "
+            f"| {verdict(verdicts[name]['duty'])} | {verdict(verdicts[name]['late_duty'])} |")
+    unsettled = [name for name in table if not verdicts[name]["settled"]]
+    lines.append("")
+    if unsettled:
+        lines.append(f"Not settled within {TSTOP * 1e6:g} us: {', '.join(unsettled)}.")
+        slow = [name for name in unsettled if table[name].ends["ladder"] / table[name].ends["vddl"] > LADDER_SHARE]
+        if slow:
+            lines.append(f"In {', '.join(slow)} the reference tap N3 is still above {LADDER_SHARE:.1%} of VDDL "
+                         "at the end (table of loop nodes), and the duty follows it down.")
+    else:
+        lines.append(f"Every run settled within {TSTOP * 1e6:g} us.")
+    early = [name for name, startup in table.items()
+             if startup.peak is not None and startup.peak.width > DUTY_LIMIT and startup.peak.rise < DUTY_LATE]
+    if early:
+        lines += ["", f"In {', '.join(early)} the widest pulse comes before {duty_late}, while VDDL is still "
+                  "rising behind its filter and VDD is already up."]
+    if missing:
+        lines += ["", f"Not run: {', '.join(missing)}."]
+    lines += [
+        "",
+        "## Loop nodes when settled",
+        "",
+        f"Means over the last {SETTLED_WINDOW * 1e9:.0f} ns, in volts. N3 is the reference ladder's lowest tap, "
+        "T the buffered and filtered tap and F the filtered copy of G1.",
+        "",
+        "| run | VCTRL | VDDL | N3 | N3 / VDDL (%) | T | F | T - F (mV) | F / VDDL (%) |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for name, startup in table.items():
+        ends = startup.ends
+        lines.append(f"| {name} | {ends['vctrl']:.4f} | {ends['vddl']:.4f} | {ends['ladder']:.4f} "
+                     f"| {ends['ladder'] / ends['vddl'] * 100:.2f} | {ends['tap']:.4f} "
+                     f"| {ends['filter']:.4f} | {(ends['tap'] - ends['filter']) * 1e3:+.1f} "
+                     f"| {ends['filter'] / ends['vddl'] * 100:.2f} |")
+    lines += [
+        "",
+        "## Largest |Vds|",
+        "",
+        f"| run | whole run (V) | device | from {late} (V) | device | rule, whole run | rule, from {late} |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for name, startup in table.items():
+        lines.append(f"| {name} | {startup.vds:.3f} | {startup.device} | {startup.late_vds:.3f} "
+                     f"| {startup.late_device} | {verdict(verdicts[name]['vds'])} "
+                     f"| {verdict(verdicts[name]['late_vds'])} |")
+    lines += [
+        "",
+        "## Every device",
+        "",
+        "The largest |Vds| of each device over the runs above, with the run that gives it.",
+        "",
+        f"| device | model | drain | source | whole run (V) | run | from {late} (V) | run |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for index, device in enumerate(devices):
+        whole = max(table, key=lambda name: table[name].by_device[index][0])
+        after = max(table, key=lambda name: table[name].by_device[index][1])
+        lines.append(f"| {device.path} | {device.model.removeprefix('sg13_lv_')} | {device.drain} | {device.source} "
+                     f"| {table[whole].by_device[index][0]:.3f} | {whole} "
+                     f"| {table[after].by_device[index][1]:.3f} | {after} |")
+    RESULTS.write_text("\n".join(lines) + "\n")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Duty and |Vds| of ook_pa at power-up.")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at a time")
+    parser.add_argument("--condition", action="append", help="corner and temperature such as ss_0C, repeatable")
+    parser.add_argument("--reuse", action="store_true",
+                        help="read the log of an earlier run whose folder holds the same deck and netlists")
+    parser.add_argument("--read-only", action="store_true", help="read earlier runs only; one missing fails")
+    parser.add_argument("--design", type=Path, default=design_file.DEFAULT_PATH, help="design file")
+    arguments = parser.parse_args()
+    conditions = selected(arguments.condition)
+
+    version = ngspice.version()
+    fingerprint = design_version(arguments.design)
+    design = design_file.load(arguments.design)
+    files = bench.cell_files(design)
+    devices = device_list.mos_devices(files, "xblock", BLOCK_NETS)
+    environment = jinja_environment(STUDY)
+    cases = [(condition, start) for start in STARTS for condition in conditions]
+    with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
+        futures = {case_name(*case): pool.submit(run_case, environment, design, files, devices, *case,
+                                                 arguments.reuse, arguments.read_only)
+                   for case in cases}
+        table = {name: future.result() for name, future in futures.items()}
+    missing = [case_name(condition, start) for condition in CONDITIONS if condition not in conditions
+               for start in STARTS]
+    command = " ".join([COMMAND] + sys.argv[1:])
+    write_results(table, devices, version, fingerprint, missing, command)
+    print(f"wrote {RESULTS.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    main()
