@@ -1,11 +1,15 @@
 """Shared pieces of the schematic studies of the loop: corners, cell files and the board."""
 
+import hashlib
 import math
+import subprocess
+from pathlib import Path
 
+from pasizer import PasizerError
 from pasizer import design as design_file
 from pasizer.netlist import CELLS, render_cell
 from pasizer.network import Network
-from pasizer.spice import render
+from pasizer.spice import ROOT, render
 
 PASSIVES = {"tt": ("res_typ", "cap_typ"), "ss": ("res_wcs", "cap_wcs"), "ff": ("res_bcs", "cap_bcs")}
 TEMPERATURES = (0, 27, 85)
@@ -91,3 +95,36 @@ def time_average(time, values, start, stop):
         at_right = values[k - 1] + slope * (right - time[k - 1])
         total += (at_left + at_right) / 2 * (right - left)
     return total / (stop - start)
+
+
+def design_commit(path=design_file.DEFAULT_PATH):
+    """Short SHA-256 of a design file, the checked-out commit, and whether the committed design file equals it."""
+    path = Path(path)
+    digest = hashlib.sha256(path.read_bytes()).hexdigest()[:12]
+    committed = path.resolve() == (ROOT / design_file.DEFAULT_PATH).resolve()
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                                text=True, check=True).stdout.strip()
+        clean = committed and subprocess.run(["git", "diff", "--quiet", "HEAD", "--", str(design_file.DEFAULT_PATH)],
+                                             cwd=ROOT).returncode == 0
+    except (OSError, subprocess.CalledProcessError):
+        return digest, None, False
+    return digest, commit, clean
+
+
+def design_version(path=design_file.DEFAULT_PATH):
+    """The design file's short SHA-256, with the commit when it is the committed file unchanged."""
+    digest, commit, clean = design_commit(path)
+    if Path(path).resolve() != (ROOT / design_file.DEFAULT_PATH).resolve():
+        return f"SHA-256 {digest}, read from {path}"
+    if commit is None:
+        return f"SHA-256 {digest}"
+    return f"SHA-256 {digest}, as committed in {commit}" if clean else f"SHA-256 {digest}, not committed"
+
+
+def source_commit():
+    """The checked-out commit, marked when the design file differs from it; no commit fails."""
+    _, commit, clean = design_commit()
+    if commit is None:
+        raise PasizerError("cannot read the git commit of the design file")
+    return commit if clean else f"{commit} with local edits to the design file"

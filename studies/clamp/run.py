@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 
 import argparse
-import hashlib
-import subprocess
 import sys
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
@@ -174,21 +172,6 @@ def selected(names):
     return chosen
 
 
-def design_version(path=design_file.DEFAULT_PATH):
-    """Short SHA-256 of the design file, with the commit when it is the committed design file."""
-    digest = hashlib.sha256(Path(path).read_bytes()).hexdigest()[:12]
-    if Path(path).resolve() != (ROOT / design_file.DEFAULT_PATH).resolve():
-        return f"SHA-256 {digest}, read from {path}"
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                                text=True, check=True).stdout.strip()
-        clean = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", str(design_file.DEFAULT_PATH)],
-                               cwd=ROOT).returncode == 0
-    except (OSError, subprocess.CalledProcessError):
-        return f"SHA-256 {digest}"
-    return f"SHA-256 {digest}, as committed in {commit}" if clean else f"SHA-256 {digest}, not committed"
-
-
 # REPORT
 def nanoseconds(value):
     return "not settled" if value is None else f"{value * 1e9:.0f}"
@@ -331,7 +314,7 @@ def main():
     conditions = selected(arguments.condition)
 
     version = ngspice.version()
-    fingerprint = design_version(arguments.design)
+    fingerprint = bench.design_version(arguments.design)
     design = design_file.load(arguments.design)
     files = bench.cell_files(design)
     devices = device_list.mos_devices(files, "xblock", BLOCK_NETS)

@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 
 import argparse
-import hashlib
-import subprocess
 import sys
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
@@ -196,19 +194,6 @@ def selected(names):
     return chosen
 
 
-def design_version():
-    """Short SHA-256 of the design file, with the commit when the file matches it."""
-    digest = hashlib.sha256(design_file.DEFAULT_PATH.read_bytes()).hexdigest()[:12]
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                                text=True, check=True).stdout.strip()
-        clean = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", str(design_file.DEFAULT_PATH)],
-                               cwd=ROOT).returncode == 0
-    except (OSError, subprocess.CalledProcessError):
-        return f"SHA-256 {digest}"
-    return f"SHA-256 {digest}, as committed in {commit}" if clean else f"SHA-256 {digest}, not committed"
-
-
 # REPORT
 def millivolts(value):
     return f"{value * 1e3:+.1f}"
@@ -294,7 +279,7 @@ def main():
     conditions = selected(arguments.condition)
 
     version = ngspice.version()
-    fingerprint = design_version()
+    fingerprint = bench.design_version()
     design = design_file.load()
     files = bench.cell_files(design)
     environment = jinja_environment(STUDY)

@@ -2,7 +2,6 @@
 
 import argparse
 import copy
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -121,17 +120,6 @@ def worst(rows, key):
 
 
 # RUNS
-def source_commit():
-    """The checked-out commit, marked when the design file differs from it."""
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                                text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", "design/ook_pa.json"], cwd=ROOT).returncode
-    except (OSError, subprocess.CalledProcessError):
-        raise PasizerError("cannot read the git commit of the design file") from None
-    return f"{commit} with local edits to the design file" if changed else commit
-
-
 def loop_netlist(design, count):
     data = copy.deepcopy(design)
     data["loop"]["reference"]["count"] = count
@@ -309,7 +297,7 @@ def main():
     command = " ".join([COMMAND] + sys.argv[1:])
 
     version = ngspice.version()
-    source = source_commit()
+    source = bench.source_commit()
     checks = ideal_check(jinja_environment(STUDY))
     for count, tap in checks.items():
         print(f"ideal ladder of {count}: tap {tap.tap:.6f} VDDL, {tap.resistance / 1e3:.3f} kohm")

@@ -2,7 +2,6 @@
 
 import argparse
 import copy
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -426,17 +425,6 @@ def reading_table(rows):
     return lines
 
 
-def source_commit():
-    """The checked-out commit, marked when the design file differs from it."""
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                                text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", "design/ook_pa.json"], cwd=ROOT).returncode
-    except (OSError, subprocess.CalledProcessError):
-        raise PasizerError("cannot read the git commit of the design file") from None
-    return f"{commit} with local edits to the design file" if changed else commit
-
-
 def write_results(table, design, chosen, scores, reference, version, command, skipped, source):
     lines = [
         "# Sense path accuracy, open loop",
@@ -553,7 +541,7 @@ def main():
     version = ngspice.version()
     environment = jinja_environment(STUDY)
     # One snapshot of the design for every run
-    source = source_commit()
+    source = bench.source_commit()
     design = design_file.load()
     reference = reference_check(environment, design, reuse=arguments.reuse)
     print(f"stand-in: true {reference.true:.3f}%, reported {reference.reported:.3f}%")
