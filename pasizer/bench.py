@@ -128,3 +128,13 @@ def source_commit():
     if commit is None:
         raise PasizerError("cannot read the git commit of the design file")
     return commit if clean else f"{commit} with local edits to the design file"
+
+
+def selected_conditions(names, conditions):
+    """The conditions named like ss_0C, all of them when none is named; an unknown name stops the study."""
+    if not names:
+        return list(conditions)
+    chosen = [condition for condition in conditions if f"{condition[0]}_{condition[1]}C" in names]
+    if len(chosen) != len(set(names)):
+        raise SystemExit(f"unknown condition among {', '.join(names)}")
+    return chosen

@@ -45,3 +45,11 @@ def test_design_file_outside_the_project_is_named(tmp_path):
     path = tmp_path / "other.json"
     path.write_text("{}")
     assert bench.design_version(path).endswith(f"read from {path}")
+
+
+def test_named_conditions_are_picked_and_an_unknown_one_stops():
+    conditions = (("ss", 0), ("ff", 85))
+    assert bench.selected_conditions(None, conditions) == [("ss", 0), ("ff", 85)]
+    assert bench.selected_conditions(["ff_85C"], conditions) == [("ff", 85)]
+    with pytest.raises(SystemExit, match="nokit_0C"):
+        bench.selected_conditions(["ff_85C", "nokit_0C"], conditions)

@@ -163,15 +163,6 @@ def run_case(environment, design, files, devices, condition, start, reuse, read_
     return read_startup(folder, devices)
 
 
-def selected(names):
-    if not names:
-        return list(CONDITIONS)
-    chosen = [condition for condition in CONDITIONS if f"{condition[0]}_{condition[1]}C" in names]
-    if len(chosen) != len(names):
-        raise SystemExit(f"unknown condition among {', '.join(names)}")
-    return chosen
-
-
 # REPORT
 def nanoseconds(value):
     return "not settled" if value is None else f"{value * 1e9:.0f}"
@@ -311,7 +302,7 @@ def main():
     parser.add_argument("--read-only", action="store_true", help="read earlier runs only; one missing fails")
     parser.add_argument("--design", type=Path, default=design_file.DEFAULT_PATH, help="design file")
     arguments = parser.parse_args()
-    conditions = selected(arguments.condition)
+    conditions = bench.selected_conditions(arguments.condition, CONDITIONS)
 
     version = ngspice.version()
     fingerprint = bench.design_version(arguments.design)

@@ -185,15 +185,6 @@ def run_case(environment, design, files, condition, phase, reuse):
     return read_case(folder, *timing(phase))
 
 
-def selected(names):
-    if not names:
-        return list(CONDITIONS)
-    chosen = [condition for condition in CONDITIONS if f"{condition[0]}_{condition[1]}C" in names]
-    if len(chosen) != len(names):
-        raise SystemExit(f"unknown condition among {', '.join(names)}")
-    return chosen
-
-
 # REPORT
 def millivolts(value):
     return f"{value * 1e3:+.1f}"
@@ -276,7 +267,7 @@ def main():
     parser.add_argument("--reuse", action="store_true",
                         help="read the log of an earlier run whose folder holds the same deck and netlists")
     arguments = parser.parse_args()
-    conditions = selected(arguments.condition)
+    conditions = bench.selected_conditions(arguments.condition, CONDITIONS)
 
     version = ngspice.version()
     fingerprint = bench.design_version()
