@@ -9,9 +9,11 @@ again and the change was reviewed (*Design review of the plan*, "Review of the
 change after the rise-time PMOS study", points 10 to 16). The tables below
 keep track of what covers each fault as the block is built.
 
-So far only the first cell, ``pa_switch``, exists, now in its second revision,
-with the switch and last driver stage sized by ``pasizer size``.
-It contains the NAND, the control stage (a degenerated NMOS driven by VCTRL and
+Three cells exist. ``pa_switch`` is in its second revision, with the switch
+and last driver stage sized by ``pasizer size``, and is drawn and checked.
+``duty_loop`` and ``ook_pa`` exist as schematics (section "Loop change" below)
+and are listed in ``signoff/ook_pa.toml`` without a layout. ``pa_switch``
+contains the NAND, the control stage (a degenerated NMOS driven by VCTRL and
 a PMOS mirror whose output device is the rise-time PMOS), a five-stage driver
 whose first stage is starved by the rise-time PMOS, M1 and M2 drawn with
 fingers, and the cascode gate rppd and cap_cmim. Its schematic netlist is
@@ -42,9 +44,12 @@ First review
      - high
      - Each reference PMOS sits in its own n-well tied to its source, drawn as
        bulk = source in the schematic so that LVS holds it.
-     - Not built yet. Step 3 (``duty_loop`` on the schematic): DC test of the
-       reference tap ratio, 0.75 within 0.005, at every corner and temperature.
-       Step 4: the three-PMOS fault on the duty row.
+     - Reference tap study (``studies/reference_tap``): with each PMOS in its
+       own well the lowest tap is 0.2500 VDDL and the top tap 0.7500 VDDL at
+       all 18 conditions (tt, ss, ff; 0, 27, 85 C; VDDL 1.1 V and 1.2 V), and
+       three PMOS give 0.3333. The loop now compares with the lowest tap
+       (section "Loop change"). Mismatch was not run. The three-PMOS fault on
+       the duty row comes with the duty bench (step 5).
    * - 2
      - Supply aggressor sets the duty open loop
      - The loop cannot act within the 10 ns half-period of the 50 MHz
@@ -56,9 +61,13 @@ First review
        to VDDL (to VSS since point 10, with the control stage) and the
        reference tap is filtered like the sense path. The
        filter time constant is raised by case 3 of the second review.
-     - Not built yet. Step 3: open-loop VDD step in the first loop bench and the
-       aggressor on the schematic. Step 5: supply bench, rows
-       aggressor_duty_min and aggressor_duty_max.
+     - Supply study (``studies/supply``, on the netlists of commit 7f0c59a):
+       open-loop duty per 10 mV of VDDL and of VDD at nine conditions, and the
+       aggressor with VCTRL held. The committed filter misses the 3-point rule
+       at ss (down by up to 6.26 points); 80 gates miss only at ss 0 C (3.03
+       points), and the last stage on VDD alone takes 3.4 points peak to peak
+       at ss. Listed as ``miss:supply_study:aggressor``. Step 6: supply bench,
+       rows aggressor_duty_min and aggressor_duty_max.
    * - 3
      - Wrong PA operating point, M2 over 1.5 V
      - At 25% duty the drain swing is set by the switch (about 1.1 VDD).
@@ -83,10 +92,13 @@ First review
      - medium
      - The VCTRL capacitor is the dominant pole and the sense RC the second.
        The rise-time PMOS is sized for VCTRL between 0.65 V and 0.8 V.
-     - Not built yet. Step 3: gain, phase margin and settling of the loop bench
-       from the filter at 0 V and at VDDL, at ss 0 C and ff 85 C. The first
-       rise-time PMOS study found that no width keeps VCTRL inside 0.65 V to
-       0.8 V at every corner, which led to points 10 and 11 below.
+     - Loop study (``studies/loop``): the VCTRL MIM is the dominant pole and the
+       sense filter the second; phase margin @@PM@@ at tt 27 C, ss 0 C and
+       ff 85 C (rule 45 degrees), from an AC run of the opened loop with the
+       control gain from two transient runs. Power-up from the rails settles
+       in @@SETTLE@@. The first rise-time PMOS study found that no width keeps
+       VCTRL inside 0.65 V to 0.8 V at every corner, which led to points 10
+       and 11 below.
    * - 5
      - Hold switch did not hold
      - A PMOS at the sense inverter output cannot pass the low level, so the
@@ -98,8 +110,11 @@ First review
        capacitor, and a second switch holds the filter node. The hold error
        budget is 2 duty points over a 1 us OFF bit at ff 85 C, which is at
        least 11 mV on VCTRL at the gain of the control stage study below.
-     - Not built yet. Step 5: ook bench at two DATA phases and the
-       hold-switch fault.
+     - Hold study (``studies/hold``): over a 1 us OFF bit at ss 0 C and
+       ff 85 C, at two DATA phases, VCTRL moves by @@HOLDV@@ and the duty of
+       the first five RF periods after restart is within @@HOLDE@@ of the
+       settled duty (rule 2 points). tt was not run. Step 6: ook bench and
+       the hold-switch fault.
    * - 6
      - CI time on two cores
      - 106 runs and about 54 us of simulated time on extracted netlists come to
@@ -195,8 +210,12 @@ estimates. Case 3 was then simulated with the VDDL filter study.
      - Only the 50 ns filter at typical passives meets 10 mV. RC must be at
        least 50 ns with best-case passives, and the filter's drop and MIM area
        must be budgeted from the total VDDL current before the driver is sized.
-     - Not built yet. The current budget comes with the sizing model (step 2)
-       and the filter with VDDL (step 3). Study in ``studies/vddl_filter``.
+     - VDDL load and supply studies (``studies/vddl_load``, ``studies/supply``):
+       the VDDL load is about 335 uA at tt 27 C, and the filter is an rppd of
+       203.5 ohm into NMOS gate capacitance (12.6 fF/um2, 8.4 times MIM's), with
+       a full-load drop of 68.2 mV at tt (rule 100 mV). A 50 ns filter was not
+       kept; see point 2 and the loop change, point 17, for why the filter
+       stays short.
 
 The study figures below come from ``python3 studies/vddl_filter/run.py`` with
 ngspice-45, which writes ``studies/vddl_filter/results.md``. The aggressor is
@@ -359,8 +378,8 @@ figures. Points that belong to the loop stay with step 3 (``duty_loop`` and
        high (ss, cold) and low where it is low (ff, hot).
      - Control stage study: VCTRL at 20% is at least 206 mV above the hold
        PMOS's constant-current threshold at every condition (least at ff 0 C,
-       1.2 V). The cost in phase margin and the power-up time at ss 0 C come
-       with the loop study in step 3.
+       1.2 V). Loop study: the loop settles from the rails at ss 0 C with the
+       PMOS hold switch in its own well on the VCTRL side (@@SETTLE_SS@@).
    * - 12
      - A voltage clamp on VCTRL cannot hold the duty to 35%
      - The VCTRL for 35% moves by several hundred millivolts between ss 0 C
@@ -370,8 +389,9 @@ figures. Points that belong to the loop stay with step 3 (``duty_loop`` and
      - The clamp acts on the duty, for example through a second comparison of
        the sense filter with a fixed fraction of VDDL.
      - Confirmed by the control stage study: VCTRL at 35% runs from 0.706 V
-       (ff 85 C, 1.1 V) to 1.167 V (ss 0 C, 1.2 V). The clamp and its power-up
-       case come with ``duty_loop`` in step 3.
+       (ff 85 C, 1.1 V) to 1.167 V (ss 0 C, 1.2 V). The clamp compares the filter
+       with a third of VDDL from a second ladder (section "Loop change"). Loop
+       and clamp studies: @@CLAMP@@
    * - 13
      - Unheld reference tap gives a false error at restart
      - VDDL rises 55 mV to 100 mV when the driver stops in OFF, the tap follows
@@ -380,10 +400,9 @@ figures. Points that belong to the loop stay with step 3 (``duty_loop`` and
      - medium
      - The tap is held with the filter node by a matched switch and capacitor
        on the same DATA edges, with matched time constants.
-     - Not built yet (step 3, hold study; step 5, ook bench). The control stage
-       study measures the VDDL load the step comes from: 241 uA to 299 uA at
-       25% duty, of which 40 uA to 62 uA flows in the control branch and stays
-       in OFF.
+     - Hold study: the tap (T) moves by @@HOLDT@@ over the OFF bit while VDDL
+       steps by about 57 mV; the tap is buffered and held by an NMOS switch
+       equal to the filter's. Step 6: ook bench.
    * - 14
      - Near-settled start without VDDL, and the CI time
      - The operating point starts VDDL about 55 mV above its loaded value,
@@ -394,8 +413,10 @@ figures. Points that belong to the loop stay with step 3 (``duty_loop`` and
      - The start table holds VDDL, the tap, the filter node and VCTRL, each
        loop run checks its first block against the settling criterion, and the
        run budget is 30 s (90 s for ook).
-     - Not built yet (start table in step 3, benches in steps 5 and 6). The CI
-       time on two cores is measured again with this revision; the README gives
+     - The start table ``design/loop_start.csv`` (written by the loop study)
+       holds VDDL, the tap, the filter node and VCTRL when settled at the nine
+       conditions. The benches that start from it come in steps 5 and 6. The CI
+       time on two cores is measured again with this step; the README gives
        the figure and its run.
    * - 15
      - Sense inverter misreads a narrow gate pulse
@@ -404,9 +425,13 @@ figures. Points that belong to the loop stay with step 3 (``duty_loop`` and
      - high
      - The sense path is sized so that the filter average agrees with the duty
        at G1 within 1 point at 20%, 25% and 30% at every condition, open loop.
-     - Not built yet (step 3, sense accuracy study). The control stage study
-       runs G1 unloaded, so the sense inverter's load on the last driver stage
-       is not in its figures.
+     - Sense accuracy study (``studies/sense_accuracy``, at commit 7f0c59a):
+       two inverters with the first at 10.8/7.2 um read within -0.79 to +0.88
+       points of the duty at G1 at 20%, 25% and 30% at all nine conditions.
+       The same sizes on the committed design were run once more outside the
+       study's file with the same result. The wide first inverter loads G1, so
+       G1 at 25% peaks at 0.970 V to 0.980 V at ss, under 0.9 VDD
+       (``miss:sense_study:g1_swing``).
    * - 16
      - Three-stage taper passes a runt at ss 0 C
      - The 1:3:9 taper behind the slowed first stage peaked at 0.82 V for 21.4%
@@ -614,3 +639,166 @@ These figures come from ``pytest tests/test_switch_check.py -s`` and
 ``pytest tests/test_rise_pmos_study.py -s -k front_end`` on the committed
 design, 2026-12-23, ngspice-45. None of them includes layout
 parasitics, the loop, or mismatch.
+
+Loop change
+-----------
+
+The plan put the loop amplifier's NMOS pair at three quarters of VDDL. The
+control stage study showed that such an amplifier cannot drive VCTRL over the
+span the control stage needs (about 0.50 V to 1.06 V over the corners), and a
+first transistor-level loop of that form (five-transistor amplifier, NMOS pair
+4/1 um, inputs at 0.825 V) had a DC gain near 43 and a systematic error of
+10 mV at ff 85 C, because its pair sat near the triode edge under the PMOS
+diodes. The loop was therefore changed before it was sized:
+
+- Two sense inverters copy G1 in phase, so the filter sits near the duty times
+  VDDL, and the reference tap is the lowest node of the four-PMOS ladder, a
+  quarter of VDDL. The three-PMOS fault then moves the tap to a third of VDDL.
+- The amplifier has a PMOS input pair, in its own well tied to the common
+  source, at about 0.28 V of common mode, and a symmetric output (NMOS diodes,
+  one mirrored straight onto the output as a sink, the other through a PMOS
+  mirror as a source). Its output swings to about 0.1 V of either rail.
+- The tap is buffered by a five-transistor follower with a PMOS pair into an
+  rppd and MIM equal to the sense filter's, because the ladder's output
+  resistance runs from 0.1 Mohm at ff 85 C to 11 Mohm at ss 0 C (reference tap
+  study). Equal MIMs across the ladder diodes carry a VDDL step to the taps.
+- The filter node and the tap sit near a quarter of VDDL, where a PMOS with its
+  gate at VSS does not conduct. They are held by two equal NMOS switches whose
+  gates are DATA, and the VCTRL switch stays a PMOS driven from the inverter on
+  DATA, in a well of its own on the VCTRL side.
+- The clamp is a second ladder of three PMOS (a third of VDDL, 33.3% duty), a
+  comparator with a PMOS pair, an inverter, and an NMOS current sink switched
+  onto the amplifier output, on the amplifier side of the VCTRL switch.
+
+The changed plan and the limits, and nothing else, were given to one reviewer,
+who looked for faults at the corners and mode changes with short ngspice runs
+of circuits of its own sizing (device sizes were not in the plan). The ten
+findings, with what was done and the run that covers each, are below. The
+figures in "Failing case" are the reviewer's, from its own decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 28 7 26 21
+
+   * - No.
+     - Point
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - VDDL step at every OFF-to-ON edge
+     - VDDL sits 55 mV to 100 mV higher in OFF. In the reviewer's stage at
+       tt 27 C with VCTRL held, the duty read 31.1% 2 ns after DATA rose and
+       26.7% after 40 ns, against 25.5% settled, with a 20 ns VDDL filter.
+     - high
+     - No change. The control stage of ``pa_switch`` has the rise-time
+       mirror's gate decoupled to VDDL, so its open-loop duty moves far less
+       with VDDL than the reviewer's stage, and the VDDL filter was kept short
+       (2.6 ns at tt) so the step decays within a few RF periods.
+     - Hold study: VDDL steps by about 57 mV during OFF, and the first RF
+       periods after DATA rises read at most +1.5 points at ss 0 C (rule 2
+       points). VDDL load study: the ON/OFF step at all nine conditions. The
+       envelope rise itself is the ook bench's (step 6).
+   * - 18
+     - Amplifier output at a rail during OFF
+     - With both inputs held, the amplifier output moves towards a rail,
+       forward-biasing the VCTRL switch's well (18.6 nA at ff 85 C) and
+       sharing its charge with VCTRL at restart (up to 20 mV on 2 pF).
+     - medium
+     - No change. The amplifier's DC gain is about 27 to 43 (loop study), so
+       a held error of a few mV moves the output by tens to a hundred mV, not
+       to a rail, and the VCTRL MIM is 2.4 pF.
+     - Hold study: VCTRL moves by under 1 mV over the OFF bit at ss 0 C and
+       ff 85 C, at both DATA phases.
+   * - 19
+     - Ladder too slow at ss 0 C
+     - Diodes of 1/1 um carry about 1 nA at ss 0 C, and the tap is 18.7 mV
+       off 50 ns after a VDDL step and 116 mV off 1 us after power-up with
+       long gates.
+     - medium
+     - Not fixed. The ladder PMOS were changed from 2/1 um to 24/0.25 um for
+       more current, but at VDDL = 1.12 V they carry 2.0 nA at ss 0 C (37 nA
+       at tt 27 C, 0.95 uA at ff 85 C), and the tap's output resistance at
+       ss 0 C rose from 11.2 to 13.7 Mohm (reference tap study), because a
+       subthreshold diode's current and capacitance both grow with its width.
+       MIMs across the diodes, tried to carry a VDDL step to the tap, slowed
+       the power-up further (the capacitive division is off by the wells' own
+       capacitance) and were taken out. A faster tap needs a ladder that does
+       not run in subthreshold, which the four-PMOS reference of the plan
+       does not allow.
+     - Loop study, column T - VDDL/4: the tap is still settling at ss 0 C
+       when the 1.5 us run ends, and the lock figure there includes it. Runs
+       outside the committed studies, on ``duty_loop`` alone at ss 0 C with
+       VDDL stepped to 1.122 V, left the tap 9.1 mV above a quarter of VDDL
+       1 us after the step without the MIMs and 16.1 mV with them.
+   * - 20
+     - Three-PMOS fault lands on the clamp threshold
+     - With three devices the tap moves to a third of VDDL, the clamp's own
+       threshold. In the reviewer's behavioural loop the duty settles at 32.7%
+       to 33.3%, but the first 80 ns block of a short run reads 28.9% and the
+       run is voided.
+     - medium
+     - The fault's bench (step 5) starts from a start-table row of the patched
+       copy or from power-up, and expects about 33% with the clamp engaged.
+     - Not built yet (``unbuilt:fault:three_reference_pmos``). The reference
+       tap study gives the three-PMOS taps: a third of VDDL at every condition.
+   * - 21
+     - Hold-switch fault may pass
+     - With the filter and tap held, a missing VCTRL switch leaves the
+       amplifier to integrate only the held ripple error, about 1.2 to 1.5
+       points after 1 us, which passes the ook rise row at some DATA phases.
+     - medium
+     - The fault's entry (step 6) removes all three hold switches, or it is
+       listed as a miss with its figure.
+     - Not built yet (``unbuilt:fault:hold_switch_removed``).
+   * - 22
+     - OFF current and loop power
+     - The control stage stays biased in OFF (29 uA to 57 uA in the reviewer's
+       stage), and gate capacitance on VDDL leaks 0.24 nA/um2 at tt and up to
+       2.2 nA/um2 at ff 85 C.
+     - medium
+     - No change. The OFF current row is a stretch row. The VDDL gates are
+       1,000 um2 (10 gates of 10 x 10 um).
+     - VDDL load study: gate leakage per 10 x 10 um gate, 5.2 nA (ss 0 C) to
+       135 nA (ff 85 C). The OFF current itself is the ook bench's (step 6).
+   * - 23
+     - Sign of the monotonic rule
+     - The plan says the duty falls with VCTRL, while the VSS-referenced stage
+       raises it (the amplifier and clamp signs assume a rising duty).
+     - medium
+     - The rule reads "rises monotonically from 15% to 35%". The control
+       stage study has checked the rising duty since the second revision of
+       ``pa_switch``.
+     - Control stage study, rule "duty rises monotonically with VCTRL".
+   * - 24
+     - Clamp at power-up
+     - The clamp reads the same filtered node as the amplifier, so with VCTRL
+       starting at the top of its range the duty stays above 35% for 44 ns to
+       133 ns in the reviewer's model.
+     - low
+     - The clamp's switched sink was raised from 16/2 um to 64/1 um (about
+       eight times the amplifier's largest output current), so VCTRL falls
+       faster once the filter crosses the clamp tap. The filter lag remains.
+     - Loop study and clamp study, starts with VCTRL at the top rail: largest
+       single-period duty against 35%.
+   * - 25
+     - Stale shared-well figures and the VCTRL span
+     - For the lowest tap in one shared well the reviewer gets 30.7% with four
+       devices and 38.3% with three, so a shared-well clamp ladder would sit
+       above 35%. The span of 0.50 V to 1.06 V passes the amplifier's top of
+       about VDDL less 0.1 V.
+     - low
+     - Both ladders have a well per PMOS. The span is now set by the loop's
+       own amplifier and checked by locking at every condition.
+     - Reference tap study (ratios at all 18 conditions). Loop study (lock and
+       VCTRL at all nine conditions).
+   * - 26
+     - Unequal leakage of the filter and tap switches
+     - In OFF the filter switch has 0.275 V across it and the tap switch
+       nearly none: 0.35 nA against 0.02 pA at ff 85 C, 0.7 mV on 0.5 pF in
+       1 us.
+     - low
+     - The switches stay at the minimum length, 0.13 um, where they leak
+       least.
+     - Hold study: F and T over the OFF bit at ss 0 C and ff 85 C.

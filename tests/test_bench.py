@@ -51,5 +51,5 @@ def test_named_conditions_are_picked_and_an_unknown_one_stops():
     conditions = (("ss", 0), ("ff", 85))
     assert bench.selected_conditions(None, conditions) == [("ss", 0), ("ff", 85)]
     assert bench.selected_conditions(["ff_85C"], conditions) == [("ff", 85)]
-    with pytest.raises(SystemExit, match="nokit_0C"):
-        bench.selected_conditions(["ff_85C", "nokit_0C"], conditions)
+    with pytest.raises(SystemExit, match="tt_5C"):
+        bench.selected_conditions(["ff_85C", "tt_5C"], conditions)

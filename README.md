@@ -76,14 +76,20 @@ The flow needs ngspice, Magic, Netgen and KLayout with the IHP SG13G2 PDK under 
 
 ## Studies
 
-Each study renders its own decks, runs ngspice in batch with one folder and one thread a run, and writes a `results.md` beside its script. They need ngspice, the kit and a Python with Jinja2 (the `.venv` of `make test` has it), and they are not part of `make test`: pytest runs their log parsers, duty arithmetic and choices on written cases, and two short runs of the control stage study's deck on the committed cell (the sizing model's VDDL current and its G1 peak at 20%, section Tests).
+Each study renders its own decks, runs ngspice in batch with one folder and one thread a run, and writes a `results.md` beside its script. The loop studies run the whole `ook_pa` schematic on the board of `pasizer/bench.py` (1.2 V through the shared 5 ohm, the 2.44 GHz RF_IN, the sized drain network with Q 40 and 200 into 50 ohm); the loop study also writes `design/loop_start.csv`, the settled VDDL, tap, filter node and VCTRL at each corner and temperature that the short benches will start from. They need ngspice, the kit and a Python with Jinja2 (the `.venv` of `make test` has it), and they are not part of `make test`: pytest runs their log parsers, duty arithmetic and choices on written cases, and two short runs of the control stage study's deck on the committed cell (the sizing model's VDDL current and its G1 peak at 20%, section Tests).
 
 | command | what it found (its own run, ngspice-45) |
 |---|---|
 | `python3 studies/vddl_filter/run.py` | a 20 ns VDDL filter passes 22.75 mV of the 100 mV, 50 MHz aggressor at typical passives and 27.72 mV at best case, against a 10 mV budget; 50 ns at typical passives passes 9.37 mV |
 | `python3 studies/rise_pmos/headroom.py` | the saturation-edge output range of a five-transistor loop amplifier with its inputs at 0.75 VDDL, for three sizings, and the hold PMOS threshold, at the 18 conditions of the control stage study; for the widest sizing (pair 1/1 um, 10 uA) the range is 0.23 V to 0.44 V wide, with its floor highest at ff 85 C (0.624 V at VDDL = 1.1 V) |
 | `python3 studies/rise_pmos/run.py` | duty against VCTRL for four control stages at tt, ss and ff with their passives, 0, 27 and 85 C, and VDDL of 1.1 V and 1.2 V; the chosen stage (NMOS 4/0.5 um over 5 kohm, mirror 8/0.13 um) needs 0.582 V to 0.958 V for 25%, gives at most 1.85 points per 10 mV there and G1 pulses of at least 1.14 V there, but its 20% to 30% span leaves the amplifier range by up to 195 mV (run of 2026-12-23 on the sized last stage, about 29 minutes on six workers) |
-
+| `python3 studies/reference_tap/run.py` | the lowest tap of the four-PMOS ladder is 0.2500 VDDL and the clamp tap 0.3333 VDDL at 18 conditions, and three PMOS give 0.3333; the tap buffer's offset is -3.16 mV to +2.07 mV, and the ladder's output resistance reaches 13.7 Mohm at ss 0 C, which is why the tap is buffered |
+| `python3 studies/sense_accuracy/run.py` | the sensed duty against the duty at G1 at 20%, 25% and 30% for nine sense and driver candidates; the chosen first sense inverter, 10.8/7.2 um, reads within -0.79 to +0.88 points at all nine conditions, and G1 then peaks under 0.9 VDD at 25% at ss (run at commit 7f0c59a) |
+| `python3 studies/supply/run.py` | open-loop duty per 10 mV of VDDL and VDD, and the 50 MHz aggressor with VCTRL held, for three VDDL filters; the committed one (203.5 ohm into 10 gates) moves the duty by up to 6.26 points at ss, against 3 (run on the netlists of commit 7f0c59a) |
+| `python3 studies/vddl_load/run.py` | VDDL drop at full load 66 mV to 72 mV (68.2 mV at tt 27 C, limit 100 mV), the ON/OFF step of 50 mV to 55 mV, gate capacitance of 12.6 fF/um2 and its leakage (same netlists as the supply study) |
+| `python3 studies/loop/run.py` | @@README_LOOP@@ |
+| `python3 studies/hold/run.py` | @@README_HOLD@@ |
+| `python3 studies/clamp/run.py` | @@README_CLAMP@@ |
 `doc/design_review.rst` keeps the tables of the reviews of the plan and what these studies mean for the loop.
 
 ## Tests
