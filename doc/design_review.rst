@@ -93,10 +93,11 @@ First review
      - The VCTRL capacitor is the dominant pole and the sense RC the second.
        The rise-time PMOS is sized for VCTRL between 0.65 V and 0.8 V.
      - Loop study (``studies/loop``): the VCTRL MIM is the dominant pole and the
-       sense filter the second; phase margin @@PM@@ at tt 27 C, ss 0 C and
+       sense filter the second; phase margin 56.7, 63.2 and 63.6 degrees at tt 27 C, ss 0 C and
        ff 85 C (rule 45 degrees), from an AC run of the opened loop with the
        control gain from two transient runs. Power-up from the rails settles
-       in @@SETTLE@@. The first rise-time PMOS study found that no width keeps
+       in 303 ns to 590 ns at all nine conditions, and in at most
+       656 ns from the other rails at the three named ones. The first rise-time PMOS study found that no width keeps
        VCTRL inside 0.65 V to 0.8 V at every corner, which led to points 10
        and 11 below.
    * - 5
@@ -111,10 +112,14 @@ First review
        budget is 2 duty points over a 1 us OFF bit at ff 85 C, which is at
        least 11 mV on VCTRL at the gain of the control stage study below.
      - Hold study (``studies/hold``): over a 1 us OFF bit at ss 0 C and
-       ff 85 C, at two DATA phases, VCTRL moves by @@HOLDV@@ and the duty of
-       the first five RF periods after restart is within @@HOLDE@@ of the
-       settled duty (rule 2 points). tt was not run. Step 6: ook bench and
-       the hold-switch fault.
+       ff 85 C, at two DATA phases, VCTRL moves by +0.4 mV to +0.5 mV. The
+       first five RF periods after restart deviate from the settled duty by
+       +2.75 and +2.28 points at ss 0 C and by +0.52 and -0.86 points at
+       ff 85 C (rule 2 points), and are back within 1 point after 0.3 ns to
+       4.4 ns. The ss 0 C error comes from VDDL, which is 65 mV high at
+       restart (point 17), not from VCTRL. Listed as
+       ``miss:hold_study:restart``. tt was not run. Step 6: ook bench and the
+       hold-switch fault.
    * - 6
      - CI time on two cores
      - 106 runs and about 54 us of simulated time on extracted netlists come to
@@ -379,7 +384,7 @@ figures. Points that belong to the loop stay with step 3 (``duty_loop`` and
      - Control stage study: VCTRL at 20% is at least 206 mV above the hold
        PMOS's constant-current threshold at every condition (least at ff 0 C,
        1.2 V). Loop study: the loop settles from the rails at ss 0 C with the
-       PMOS hold switch in its own well on the VCTRL side (@@SETTLE_SS@@).
+       PMOS hold switch in its own well on the VCTRL side (574 ns from the rails at ss 0 C, phase margin 63.2 degrees).
    * - 12
      - A voltage clamp on VCTRL cannot hold the duty to 35%
      - The VCTRL for 35% moves by several hundred millivolts between ss 0 C
@@ -391,7 +396,12 @@ figures. Points that belong to the loop stay with step 3 (``duty_loop`` and
      - Confirmed by the control stage study: VCTRL at 35% runs from 0.706 V
        (ff 85 C, 1.1 V) to 1.167 V (ss 0 C, 1.2 V). The clamp compares the filter
        with a third of VDDL from a second ladder (section "Loop change"). Loop
-       and clamp studies: @@CLAMP@@
+       and clamp studies: from the rails and with the filter node at the top the
+       widest single pulse after the supply start is 27.5% to 28.6%. With VCTRL
+       started at the top of its range the duty stays above 35% for about
+       18 ns to 21 ns (45.09% at ff 85 C and 42.42% at tt 27 C in the clamp
+       study), because the clamp reads the filter like the amplifier (point
+       24). Listed as ``miss:clamp_study:powerup``.
    * - 13
      - Unheld reference tap gives a false error at restart
      - VDDL rises 55 mV to 100 mV when the driver stops in OFF, the tap follows
@@ -400,9 +410,9 @@ figures. Points that belong to the loop stay with step 3 (``duty_loop`` and
      - medium
      - The tap is held with the filter node by a matched switch and capacitor
        on the same DATA edges, with matched time constants.
-     - Hold study: the tap (T) moves by @@HOLDT@@ over the OFF bit while VDDL
-       steps by about 57 mV; the tap is buffered and held by an NMOS switch
-       equal to the filter's. Step 6: ook bench.
+     - Hold study: the held tap (T) moves by +0.8 mV to +2.5 mV over the OFF
+       bit while VDDL steps by 64 mV to 66 mV; the tap is buffered and held by
+       an NMOS switch equal to the filter's. Step 6: ook bench.
    * - 14
      - Near-settled start without VDDL, and the CI time
      - The operating point starts VDDL about 55 mV above its loaded value,
@@ -696,10 +706,13 @@ figures in "Failing case" are the reviewer's, from its own decks.
        mirror's gate decoupled to VDDL, so its open-loop duty moves far less
        with VDDL than the reviewer's stage, and the VDDL filter was kept short
        (2.6 ns at tt) so the step decays within a few RF periods.
-     - Hold study: VDDL steps by about 57 mV during OFF, and the first RF
-       periods after DATA rises read at most +1.5 points at ss 0 C (rule 2
-       points). VDDL load study: the ON/OFF step at all nine conditions. The
-       envelope rise itself is the ook bench's (step 6).
+     - Not met at ss 0 C. Hold study: VDDL steps by 64 mV to 66 mV during
+       OFF, and the first RF periods after DATA rises read up to +2.75 points
+       at ss 0 C (rule 2 points, ``miss:hold_study:restart``), back within
+       1 point after 4.4 ns; at ff 85 C they stay within +0.52 and -0.86
+       points. VDDL load study: the ON/OFF step at all nine conditions (on the
+       netlists of commit 7f0c59a). The envelope rise itself is the ook
+       bench's (step 6).
    * - 18
      - Amplifier output at a rail during OFF
      - With both inputs held, the amplifier output moves towards a rail,
@@ -709,8 +722,8 @@ figures in "Failing case" are the reviewer's, from its own decks.
      - No change. The amplifier's DC gain is about 27 to 43 (loop study), so
        a held error of a few mV moves the output by tens to a hundred mV, not
        to a rail, and the VCTRL MIM is 2.4 pF.
-     - Hold study: VCTRL moves by under 1 mV over the OFF bit at ss 0 C and
-       ff 85 C, at both DATA phases.
+     - Hold study: VCTRL moves by +0.4 mV to +0.5 mV over the OFF bit at
+       ss 0 C and ff 85 C, at both DATA phases.
    * - 19
      - Ladder too slow at ss 0 C
      - Diodes of 1/1 um carry about 1 nA at ss 0 C, and the tap is 18.7 mV
@@ -801,4 +814,39 @@ figures in "Failing case" are the reviewer's, from its own decks.
      - low
      - The switches stay at the minimum length, 0.13 um, where they leak
        least.
-     - Hold study: F and T over the OFF bit at ss 0 C and ff 85 C.
+     - Hold study: over the OFF bit F moves by -0.2 mV to +10.4 mV (the
+       largest at ff 85 C with DATA falling after the RF edge) and T by
+       +0.8 mV to +2.5 mV; the restart errors at ff 85 C stay within 1 point.
+
+What the schematic shows
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below are those of the loop, hold and clamp studies run on the
+committed design (``studies/*/results.md`` name the design file's hash and
+commit), and of the sense accuracy, supply and VDDL load studies run on the
+netlists of commit 7f0c59a, which had the first sense inverter at 1.8/1.2 um,
+MIMs across the ladder diodes and a clamp sink of 16/2 um.
+
+- Lock: the loop settles at 23.96% to 24.42% from the rails at all nine
+  conditions, within 1 point of 25% except at ss 85 C (1.04 points low,
+  ``miss:loop_study:lock``). The whole set sits about 0.7 points low, because
+  the wide first sense inverter reads +0.3 to +0.9 points high at tt and ff.
+- Phase margin 56.7 to 63.6 degrees, and settling within 656 ns of power-up.
+- Reference tap within 0.005 of a quarter (and the top node of three quarters)
+  of VDDL at every condition, and a third with three PMOS.
+- Sense accuracy within 1 point at every condition, at the cost of the G1 swing
+  at ss (``miss:sense_study:g1_swing``).
+- Aggressor: not met at ss with the committed VDDL filter
+  (``miss:supply_study:aggressor``).
+- Hold: VCTRL holds to 0.5 mV, but the restart error reaches 2.75 points at
+  ss 0 C (``miss:hold_study:restart``).
+- Clamp: met from the rails, missed with VCTRL started at its top rail
+  (``miss:clamp_study:powerup``); the largest drain-source voltage is at most 1.283 V from 100 ns
+  after an ideal supply step, and up to 1.626 V within it
+  (``miss:clamp_study:supply_step``).
+- VDDL drop 68.2 mV at tt (limit 100 mV) with 1,000 um2 of gate capacitance.
+
+The VDDL current of the block with the wide sense inverter is 377 uA at
+tt 27 C and 25% (sense accuracy study, candidate sense_x6), against the
+258 uA of front end and 15 uA of loop bias that the sizing model budgets; the
+sizing model was not updated in this step.

@@ -29,7 +29,7 @@ def period_pulses(time, values, level=LEVEL, period=PERIOD):
     if periods < 1:
         return []
     train = pulses.pulse_train(time, values, level, period, periods)
-    inside = [t for t in rises if t < rises[0] + periods * period - 1e-15]
+    inside = [t for t in rises if t < rises[0] + periods * period - pulses.PERIOD_TOLERANCE * period]
     if len(inside) != len(train.widths):
         raise SimulationError(f"{len(inside)} rises against {len(train.widths)} pulse widths")
     found = []

@@ -87,16 +87,16 @@ Each study renders its own decks, runs ngspice in batch with one folder and one 
 | `python3 studies/sense_accuracy/run.py` | the sensed duty against the duty at G1 at 20%, 25% and 30% for nine sense and driver candidates; the chosen first sense inverter, 10.8/7.2 um, reads within -0.79 to +0.88 points at all nine conditions, and G1 then peaks under 0.9 VDD at 25% at ss (run at commit 7f0c59a) |
 | `python3 studies/supply/run.py` | open-loop duty per 10 mV of VDDL and VDD, and the 50 MHz aggressor with VCTRL held, for three VDDL filters; the committed one (203.5 ohm into 10 gates) moves the duty by up to 6.26 points at ss, against 3 (run on the netlists of commit 7f0c59a) |
 | `python3 studies/vddl_load/run.py` | VDDL drop at full load 66 mV to 72 mV (68.2 mV at tt 27 C, limit 100 mV), the ON/OFF step of 50 mV to 55 mV, gate capacitance of 12.6 fF/um2 and its leakage (same netlists as the supply study) |
-| `python3 studies/loop/run.py` | @@README_LOOP@@ |
-| `python3 studies/hold/run.py` | @@README_HOLD@@ |
-| `python3 studies/clamp/run.py` | @@README_CLAMP@@ |
+| `python3 studies/loop/run.py` | power-up from the rails on the board at all nine conditions: the loop locks at 23.96% to 24.42% (within 1 point of 25% except at ss 85 C, 1.04 points low) and settles in 303 ns to 590 ns; phase margin 56.7, 63.2 and 63.6 degrees at tt 27 C, ss 0 C and ff 85 C; with VCTRL started at its top the duty reaches 41.7%; writes `design/loop_start.csv` (full run about 42 minutes on three workers; the committed file comes from a `--reuse` run that took those power-ups) |
+| `python3 studies/hold/run.py` | a 1 us OFF bit at ss 0 C and ff 85 C at two DATA phases: VCTRL moves by 0.4 mV to 0.5 mV, but the first periods after restart read up to +2.75 points at ss 0 C against a limit of 2, while VDDL is 65 mV high; tt not run |
+| `python3 studies/clamp/run.py` | power-up at tt 27 C, ss 0 C and ff 85 C from three starts: the widest single pulse after 10 ns stays under 35% except with VCTRL started at the top (45.09% at ff 85 C); within the first 100 ns of an ideal supply step G1 is held high and M2 reaches 1.553 V at ss 0 C, and from 100 ns on every MOS device stays within 1.283 V |
 `doc/design_review.rst` keeps the tables of the reviews of the plan and what these studies mean for the loop.
 
 ## Tests
 
 `.ci/run` installs the system packages it needs, runs `make test` and prints `signoff/pending`. It fails when pytest or `signoff run` fails.
 
-pytest covers the design file's bad inputs (missing or garbled file, missing key, zero or negative size, a fractional finger count, an even stage count, the kit name `nokit`), every template rendered with one variable removed, the ports, device count and wiring of the rendered netlist, the Magic file reader, finger handling and row order of the layout, the EXTBlock step, the ngspice runner and result parser, the pulse reader, and the studies' measurement code and choices.
+pytest covers the design file's bad inputs (missing or garbled file, missing key, zero or negative size, a fractional finger count, an even stage count, a sense path of other than two inverters, a ladder of fewer than two PMOS, the kit name `nokit`), every template rendered with one variable removed, the ports, device counts and wiring of the three rendered netlists (the reference ladder's bulks on their sources with four and with three PMOS, the sense path in phase with G1, the amplifier's sense, the hold switches), the flattened MOS list of `ook_pa` that the Vds measurements will use, the Magic file reader, finger handling and row order of the layout, the EXTBlock step, the ngspice runner and result parser, the pulse reader, and the studies' measurement code and choices, each with a case just past its limit, unequal values in both orders where a worst is picked, and missing or garbled logs and waveforms. One figure of each kind that a loop study reports is checked against a hand figure or a second run: an ideal pulse through the sense path, equal resistors in place of the ladder, the VDDL drop against its current times the rppd, the RC ripple against 100 mV tanh(T/4RC), a leak of known current on a capacitor, and the AC gain of the opened loop against the slope of a DC sweep.
 
 For the sizing tool, pytest compares the tables' NMOS ID, gm and Cgg with a direct ngspice operating point at a grid point (within 1%) and at a cell centre (within the interpolation error that the table's own curvature bounds), compares the sympy drain result with a numerical integration of the switch current at three points and with hand calculations (the Ron to 0 limit and one finite Ron), runs `pasizer size` against the committed design and times it, refuses each kind of bad input, picks the worst Vds and the smallest Pout from unequal values in both orders, and puts the Vds bound just past its limit. `tests/test_switch_check.py` runs the sized M1/M2 with the tool's network in ngspice, first with an ideal 25% gate pulse and then driven by the last stage, and holds the model's swing and Pout within 5% of the run's, its drive power within 15%, its edges within 30%, and its Vds peak between the run's and 0.1 V above it. Two more runs check the front end's VDDL current that the model adds to the budget: the step that a wider last stage brings (within 30% of ngspice), and the whole figure against the committed cell at the rise-time study's check point (within 15%). A last run puts the committed driver chain at 20% duty at ss 0 C with VDDL at 1.1 V against the sizing's G1 bound of 0.9 VDD; it peaks at 0.980 V, and the case is kept as an expected failure (`xfail`, strict) under `miss:sizing:gate_peak` in `signoff/pending`, so that it fails CI once it passes and the row must go.
 
