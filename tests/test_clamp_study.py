@@ -156,7 +156,7 @@ def folder(tmp_path):
     write_wave(tmp_path / "filter.txt", [0.0, time[-1]], [0.0, 0.3])
     write_wave(tmp_path / "tap.txt", [0.0, time[-1]], [0.29, 0.29])
     write_wave(tmp_path / "ladder.txt", [0.0, time[-1]], [0.28, 0.28])
-    shutil.copy(CASES / "powerup.log", tmp_path / "powerup.log")
+    shutil.copy(CASES / "powerup_log.txt", tmp_path / "powerup.log")
     return tmp_path
 
 
@@ -187,9 +187,9 @@ def test_missing_log_fails(folder):
         run.read_startup(folder, DEVICES)
 
 
-@pytest.mark.parametrize("case, message", [("powerup_missing.log", "vds_late1"),
-                                           ("powerup_garbled.log", "not a number"),
-                                           ("powerup_count.log", "measured 3 devices")])
+@pytest.mark.parametrize("case, message", [("powerup_missing_log.txt", "vds_late1"),
+                                           ("powerup_garbled_log.txt", "not a number"),
+                                           ("powerup_count_log.txt", "measured 3 devices")])
 def test_bad_log_fails(folder, case, message):
     shutil.copy(CASES / case, folder / "powerup.log")
     with pytest.raises(run.SimulationError, match=message):
