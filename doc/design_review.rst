@@ -151,7 +151,8 @@ First review
        its device count and voids the run on a mismatch, and the supply bench
        voids a run with under 90 mV of aggressor at VDD.
      - ``tests/test_templates.py`` renders each template with one variable
-       removed, and every case must fail. The device count and aggressor
+       removed, and every case must fail; the templates of ``duty_loop``,
+       ``ook_pa`` and the loop studies' board are among them. The device count and aggressor
        guards come with the benches in steps 4 and 5.
    * - 9
      - Vds bound held at the nominal point
@@ -456,7 +457,12 @@ figures. Points that belong to the loop stay with step 3 (``duty_loop`` and
        judged by the study. With the last stage that ``pasizer size`` chose
        (4.87/9.74 um, from 2.7/5.4 um) the 20% peak at ss 0 C, 1.1 V fell from
        1.07 V; ``miss:sizing:gate_peak`` lists it against the sizing's own
-       0.9 VDD bound (section "Sizing tool").
+       0.9 VDD bound (section "Sizing tool"). With the loop's 10.8/7.2 um
+       first sense inverter on G1, the 25% peak at ss falls to 0.970 V to
+       0.980 V (sense accuracy study, ``miss:sense_study:g1_swing``). With
+       the third and fourth stages twice as wide, a 7.2/4.8 um sense inverter
+       kept the swing but missed the sense rule at ss 0 C and 27 C at 20%,
+       and the 10.8/7.2 um one still lost the swing.
 
 Control stage study
 -------------------

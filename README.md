@@ -14,7 +14,7 @@ A 2.4 GHz on-off-keyed transmitter power amplifier for energy-harvested sensor n
 
 With DATA high the NAND passes RF_IN, and five inverters bring it to the M1 gate (G1) in phase. VCTRL sets the current of an NMOS with an rppd in its source, and a PMOS mirror copies that current into the rise-time PMOS, which feeds the first inverter's pull-up. The rising edge of the first stage is therefore slowed by an amount that VCTRL sets, the four stages behind it square the edge up again, and the pulse at G1 is shorter than half a period. The duty rises with VCTRL. The mirror gate is decoupled to VDDL, so the rise-time PMOS keeps its source-gate voltage when VDDL moves. With DATA low the NAND output stays high and M1 stays off. The NAND, the control stage and the first four stages run from VDDL, the filtered supply, and the last stage runs from VDD. The cascode gate is tied to VDD through the rppd and held by the MIM capacitor.
 
-In `duty_loop` two inverters on VDDL copy the G1 pulse in phase, and the rppd/MIM filter averages it to about the duty times VDDL (node F). Four identical diode-connected PMOS, each in a well of its own tied to its source, divide VDDL, and their lowest node sits at a quarter of VDDL. A follower copies that tap into an rppd/MIM equal to the sense filter (node T), so both inputs of the amplifier see a VDDL change with the same time constant. The amplifier has a PMOS input pair, which suits the low common mode, and a symmetric output that drives VCTRL with gm times T less F, so the loop settles where the sensed duty is 25%. Its output swings to about 0.1 V of either rail, which covers the VCTRL that the control stage needs at every corner. VCTRL is held on a MIM to VSS. While DATA is low a PMOS switch, driven from an inverter on DATA, disconnects the amplifier from VCTRL, and two NMOS switches on DATA hold F and T. A second ladder of three PMOS gives a third of VDDL, and when F rises above it a comparator and an inverter switch a current sink onto the amplifier output, which pulls the duty down (clamp near 33%). In `ook_pa` VDDL is made from VDD through an rppd into NMOS gate capacitance.
+In `duty_loop` two inverters on VDDL copy the G1 pulse in phase, and the rppd/MIM filter averages it to about the duty times VDDL (node F). Four identical diode-connected PMOS, each in a well of its own tied to its source, divide VDDL, and their lowest node sits at a quarter of VDDL. A follower copies that tap into an rppd/MIM equal to the sense filter (node T), so both inputs of the amplifier see a VDDL change with the same time constant. The amplifier has a PMOS input pair, which suits the low common mode, and a symmetric output that drives VCTRL with gm times T less F, so the loop settles where the sensed duty is 25%. In the loop study it held VCTRL from 0.585 V (ff 85 C) to 0.984 V (ss 0 C) at the nine corners and temperatures, though its DC gain falls to 18 at the top of that range. VCTRL is held on a MIM to VSS. While DATA is low a PMOS switch, driven from an inverter on DATA, disconnects the amplifier from VCTRL, and two NMOS switches on DATA hold F and T. A second ladder of three PMOS gives a third of VDDL, and when F rises above it a comparator and an inverter switch a current sink onto the amplifier output, which pulls the duty down (clamp near 33%). In `ook_pa` VDDL is made from VDD through an rppd into NMOS gate capacitance.
 
 Ports of `ook_pa`, in netlist order:
 
@@ -102,4 +102,4 @@ For the sizing tool, pytest compares the tables' NMOS ID, gm and Cgg with a dire
 
 The two planted faults of the layout are in `tests/faults/` and are run by `signoff run` on a copy of the project: a cascode gate shorted to its drain in the layout only, caught by lvs, and a via2 cut too close to another, caught by drc.
 
-CI time on two cores: 105.7 s wall clock, from one run on 2026-12-23 of `env HOME=<empty folder> taskset -c 0,1 bash .ci/run` in a fresh clone of commit d0ce2a8, the sizing tool's last code change. The apt packages were already installed on that machine, so their download is not in the figure; the Python packages were installed into a new `.venv`. It ran 523 pytest cases and one expected failure, and ended in SIGNOFF OPEN, with the lock not applicable because the clone had no `../shared` beside it. The second revision of `pa_switch`, before the sizing tool, took 61.5 s. The limit is 60 minutes; the benches still to come will take most of it.
+CI time on two cores: 108 s wall clock, from one run on 2026-12-23 of `env HOME=<empty folder> taskset -c 0,1 bash .ci/run` in a fresh clone of commit 8bf3c02, which holds the loop studies and the schematic cells of this step. The apt packages were already installed on that machine, so their download is not in the figure; the Python packages were installed into a new `.venv`. It ran 914 pytest cases and one expected failure, and ended in SIGNOFF OPEN, with the lock not applicable because the clone had no `../shared` beside it. The first layout of the sizing tool's design took 105.7 s (commit d0ce2a8). The limit is 60 minutes; the benches still to come will take most of it.
