@@ -711,7 +711,7 @@ figures in "Failing case" are the reviewer's, from its own decks.
      - No change. The control stage of ``pa_switch`` has the rise-time
        mirror's gate decoupled to VDDL, so its open-loop duty moves far less
        with VDDL than the reviewer's stage, and the VDDL filter was kept short
-       (2.6 ns at tt) so the step decays within a few RF periods.
+       (2.6 ns at tt), so the step decays within about 4 ns.
      - Not met at ss 0 C. Hold study: VDDL steps by 64 mV to 66 mV during
        OFF, and the first RF periods after DATA rises read up to +2.75 points
        at ss 0 C (rule 2 points, ``miss:hold_study:restart``), back within
@@ -725,7 +725,7 @@ figures in "Failing case" are the reviewer's, from its own decks.
        forward-biasing the VCTRL switch's well (18.6 nA at ff 85 C) and
        sharing its charge with VCTRL at restart (up to 20 mV on 2 pF).
      - medium
-     - No change. The amplifier's DC gain is about 27 to 43 (loop study), so
+     - No change. The amplifier's DC gain is 18 to 42 (loop study), so
        a held error of a few mV moves the output by tens to a hundred mV, not
        to a rail, and the VCTRL MIM is 2.4 pF.
      - Hold study: VCTRL moves by +0.4 mV to +0.5 mV over the OFF bit at
