@@ -97,3 +97,23 @@ def require(values, names):
     if missing:
         raise SimulationError("measures missing from the log: " + ", ".join(missing))
     return {name: values[name] for name in names}
+
+
+def earlier_log(folder, deck_name, deck_text, files=None, finished=None):
+    """The log of an earlier run in the folder whose deck and side files equal these, or None.
+
+    finished: a text the log must hold, for a caller that tells a finished run from a stopped one.
+    """
+    folder = Path(folder)
+    log = folder / (Path(deck_name).stem + ".log")
+    expected = dict(files or {}, **{deck_name: deck_text})
+    if not log.is_file():
+        return None
+    for name, text in expected.items():
+        path = folder / name
+        if not path.is_file() or path.read_text() != text:
+            return None
+    text = log.read_text()
+    if finished is not None and finished not in text:
+        return None
+    return text

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pasizer import PasizerError, design
+from pasizer import PasizerError, design, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "studies" / "loop"))
@@ -228,7 +228,8 @@ def _folder(tmp_path, log="RESULT points 1000\n"):
 
 def test_finished_run_with_the_same_deck_is_taken(tmp_path):
     folder = _folder(tmp_path)
-    assert loop_study.earlier_log(folder, "powerup.sp", "deck", {"cell.spice": "cell"}) == "RESULT points 1000\n"
+    assert ngspice.earlier_log(folder, "powerup.sp", "deck", {"cell.spice": "cell"},
+                               finished="RESULT points") == "RESULT points 1000\n"
 
 
 @pytest.mark.parametrize("deck, files, log", [
@@ -239,7 +240,7 @@ def test_finished_run_with_the_same_deck_is_taken(tmp_path):
 ])
 def test_changed_or_unfinished_run_is_not_taken(tmp_path, deck, files, log):
     folder = _folder(tmp_path, log)
-    assert loop_study.earlier_log(folder, "powerup.sp", deck, files) is None
+    assert ngspice.earlier_log(folder, "powerup.sp", deck, files, finished="RESULT points") is None
 
 
 # WIDEST PULSE

@@ -141,20 +141,11 @@ def deck_for(environment, design, condition, start, devices, probes=()):
         tstep=seconds(TSTEP), tstop=seconds(TSTOP), late=seconds(LATE))
 
 
-def earlier_log(folder, deck, files):
-    paths = [folder / "powerup.sp", folder / "powerup.log"] + [folder / name for name in files]
-    if not all(path.is_file() for path in paths):
-        return None
-    if paths[0].read_text() != deck or any((folder / name).read_text() != text for name, text in files.items()):
-        return None
-    return paths[1].read_text()
-
-
 def run_case(environment, design, files, devices, condition, start, reuse, read_only=False):
     folder = BUILD / case_name(condition, start)
     deck = deck_for(environment, design, condition, start, devices)
     began = clock.monotonic()
-    earlier = earlier_log(folder, deck, files) if reuse or read_only else None
+    earlier = ngspice.earlier_log(folder, "powerup.sp", deck, files) if reuse or read_only else None
     if earlier is None and read_only:
         raise SimulationError(f"{folder}: no earlier run with this deck and these netlists")
     if earlier is None:

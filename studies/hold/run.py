@@ -166,20 +166,11 @@ def deck_for(environment, design, condition, phase):
         on_end=seconds(rise + DATA_EDGE), tstep=seconds(TSTEP), tstop=seconds(stop))
 
 
-def earlier_log(folder, deck, files):
-    paths = [folder / "hold.sp", folder / "hold.log"] + [folder / name for name in files]
-    if not all(path.is_file() for path in paths):
-        return None
-    if paths[0].read_text() != deck or any((folder / name).read_text() != text for name, text in files.items()):
-        return None
-    return paths[1].read_text()
-
-
 def run_case(environment, design, files, condition, phase, reuse):
     folder = BUILD / case_name(condition, phase)
     deck = deck_for(environment, design, condition, phase)
     began = clock.monotonic()
-    if not (reuse and earlier_log(folder, deck, files) is not None):
+    if not (reuse and ngspice.earlier_log(folder, "hold.sp", deck, files) is not None):
         ngspice.run_deck(folder, "hold.sp", deck, files)
     print(f"{case_name(condition, phase)}: {clock.monotonic() - began:.0f} s", flush=True)
     return read_case(folder, *timing(phase))

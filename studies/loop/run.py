@@ -218,17 +218,6 @@ def opened_loop(netlist):
     return "\n".join(kept) + "\n"
 
 
-def earlier_log(folder, deck_name, deck, files):
-    """The log of a finished earlier run in the folder with the same deck and side files, or None."""
-    paths = [folder / deck_name, folder / (Path(deck_name).stem + ".log")] + [folder / name for name in files]
-    if not all(path.is_file() for path in paths):
-        return None
-    if paths[0].read_text() != deck or any((folder / name).read_text() != text for name, text in files.items()):
-        return None
-    log = paths[1].read_text()
-    return log if "RESULT points" in log else None
-
-
 def run_powerup(environment, design, condition, start, reuse=False):
     corner, temp = condition
     case = f"{corner}_{temp}C_{start}"
@@ -237,7 +226,7 @@ def run_powerup(environment, design, condition, start, reuse=False):
         filter_start=f"{STARTS[start][0]:g}", vctrl_start=f"{STARTS[start][1]:g}")
     folder = BUILD / "powerup" / case
     files = cell_files(design)
-    log = earlier_log(folder, "powerup.sp", deck, files) if reuse else None
+    log = ngspice.earlier_log(folder, "powerup.sp", deck, files, finished="RESULT points") if reuse else None
     if log is None:
         log = ngspice.run_deck(folder, "powerup.sp", deck, files)
     ngspice.require(ngspice.parse_results(log), ["points"])

@@ -276,21 +276,12 @@ def deck_variables(case, condition, points, reference=False, check=False):
     }
 
 
-def earlier_log(folder, deck, netlist):
-    """The log of an earlier run in this folder with the same deck and netlist, or None."""
-    paths = {name: folder / name for name in ("duty.sp", "pa_switch.spice", "duty.log")}
-    if not all(path.is_file() for path in paths.values()):
-        return None
-    if paths["duty.sp"].read_text() != deck or paths["pa_switch.spice"].read_text() != netlist:
-        return None
-    return paths["duty.log"].read_text()
-
-
 def run_points(environment, folder, condition, values, netlist, reuse=False):
     """One ngspice run over several VCTRL values; returns their points."""
     deck = environment.get_template("duty.sp.j2").render(**deck_variables(folder.name, condition, values))
     files = {} if netlist is None else {"pa_switch.spice": netlist}
-    log = earlier_log(folder, deck, netlist) if reuse and netlist is not None else None
+    log = (ngspice.earlier_log(folder, "duty.sp", deck, {"pa_switch.spice": netlist})
+           if reuse and netlist is not None else None)
     if log is None:
         log = ngspice.run_deck(folder, "duty.sp", deck, files)
     results = ngspice.parse_results(log)

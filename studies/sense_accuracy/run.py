@@ -304,20 +304,9 @@ def deck_variables(case, condition, design, points, filter_start=None, full=Fals
     return variables
 
 
-def earlier_log(folder, deck, files):
-    """The log of an earlier run in this folder with the same deck and cell files, or None."""
-    folder = Path(folder)
-    for name, text in dict(files, **{"accuracy.sp": deck}).items():
-        path = folder / name
-        if not path.is_file() or path.read_text() != text:
-            return None
-    log = folder / "accuracy.log"
-    return log.read_text() if log.is_file() else None
-
-
 def run(environment, folder, variables, files, reuse=False):
     deck = environment.get_template("accuracy.sp.j2").render(**variables)
-    log = earlier_log(folder, deck, files) if reuse else None
+    log = ngspice.earlier_log(folder, "accuracy.sp", deck, files) if reuse else None
     if log is None:
         log = ngspice.run_deck(folder, "accuracy.sp", deck, files)
     return ngspice.parse_results(log)

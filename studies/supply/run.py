@@ -287,19 +287,8 @@ def describe(condition):
     return f"{corner} {bench.PASSIVES[corner][0][4:]} {temp} C"
 
 
-def earlier_log(folder, deck_name, deck, files):
-    """The log of an earlier run in this folder with the same deck and side files, or None."""
-    folder = Path(folder)
-    log = folder / (Path(deck_name).stem + ".log")
-    if not log.is_file() or not (folder / deck_name).is_file() or (folder / deck_name).read_text() != deck:
-        return None
-    if any(not (folder / name).is_file() or (folder / name).read_text() != text for name, text in files.items()):
-        return None
-    return log.read_text()
-
-
 def run_cached(folder, deck_name, deck, files, reuse):
-    log = earlier_log(folder, deck_name, deck, files) if reuse else None
+    log = ngspice.earlier_log(folder, deck_name, deck, files) if reuse else None
     return log if log is not None else ngspice.run_deck(folder, deck_name, deck, files)
 
 
