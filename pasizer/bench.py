@@ -9,7 +9,7 @@ from pasizer import PasizerError
 from pasizer import design as design_file
 from pasizer.netlist import CELLS, render_cell
 from pasizer.network import Network
-from pasizer.spice import ROOT, render
+from pasizer.spice import ROOT, mim_units, render
 
 PASSIVES = {"tt": ("res_typ", "cap_typ"), "ss": ("res_wcs", "cap_wcs"), "ff": ("res_bcs", "cap_bcs")}
 TEMPERATURES = (0, 27, 85)
@@ -35,6 +35,12 @@ def corner_variables(corner, temp):
 def cell_files(design):
     """Netlist text of every cell, rendered from the design, keyed by file name."""
     return {f"{cell}.spice": render_cell(cell, design, design_file.DEFAULT_PATH) for cell in CELLS}
+
+
+def vctrl_caps(design):
+    """Instance names of the VCTRL capacitor's units in duty_loop, whose inner nodes a start must set."""
+    cap = design["loop"]["vctrl_cap"]
+    return [f"xcv{index}" for index in range(1, len(mim_units(cap["c_w_um"], cap["c_l_um"])) + 1)]
 
 
 def network_of(design):

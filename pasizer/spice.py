@@ -1,3 +1,4 @@
+import math
 import re
 from pathlib import Path
 
@@ -7,16 +8,40 @@ from pasizer import PasizerError
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "templates"
+FINGER_MAX_UM = 10.0  # wider MOS devices are drawn, and so simulated, in equal fingers
+MIM_MAX_UM = 30.0     # the kit's generator draws no larger MIM plate
+GRID_UM = 0.005
+
+
+def finger_count(width_um):
+    """Fingers of a MOS device of this total width, none wider than FINGER_MAX_UM."""
+    return max(1, math.ceil(width_um / FINGER_MAX_UM - 1e-9))
+
+
+def mim_units(width_um, length_um):
+    """Equal MIM units, each within MIM_MAX_UM, whose plates add up to the width and length asked."""
+    across = max(1, math.ceil(width_um / MIM_MAX_UM - 1e-9))
+    along = max(1, math.ceil(length_um / MIM_MAX_UM - 1e-9))
+    unit = (_on_grid(width_um / across), _on_grid(length_um / along))
+    return [unit] * (across * along)
+
+
+def _on_grid(size_um):
+    return round(round(size_um / GRID_UM) * GRID_UM, 3)
+
 
 def environment(folder):
     """A Jinja2 environment over one folder with the project's settings: StrictUndefined, trimmed blocks."""
-    return jinja2.Environment(
+    env = jinja2.Environment(
         loader=jinja2.FileSystemLoader(str(folder)),
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
         trim_blocks=True,
         lstrip_blocks=True,
     )
+    env.filters["fingers"] = finger_count
+    env.globals["mim_units"] = mim_units
+    return env
 
 
 # One environment for every template, so a missing variable always stops the render

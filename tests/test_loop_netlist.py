@@ -6,7 +6,7 @@ import pytest
 
 from pasizer import PasizerError, design
 from pasizer.netlist import render_cell
-from pasizer.spice import parse_subckt, value_um
+from pasizer.spice import FINGER_MAX_UM, finger_count, mim_units, parse_subckt, value_um
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -38,7 +38,8 @@ def test_loop_device_count_follows_the_design():
         # bias 2, sense 2, buffer 2, data inverter 1, hold 2, amplifier 4, clamp 5
         "sg13_lv_nmos": 2 + 2 + 2 + 1 + 2 + 4 + 5,
         "rppd": 2,
-        "cap_cmim": 3,
+        # two filter MIMs and the VCTRL MIM in units no larger than the generator draws
+        "cap_cmim": 2 + len(mim_units(loop["vctrl_cap"]["c_w_um"], loop["vctrl_cap"]["c_l_um"])),
     })
     assert Counter(device["model"] for device in _cell("duty_loop", data)["devices"]) == expected
 
@@ -112,7 +113,8 @@ def test_hold_switches():
     assert devices["XMHF"]["nodes"][:3] == ["FR", "DATA", "F"] and devices["XMHT"]["nodes"][:3] == ["TR", "DATA", "T"]
     assert devices["XMHF"]["params"] == devices["XMHT"]["params"]
     assert devices["XRF"]["params"] == devices["XRT"]["params"] and devices["XCF"]["params"] == devices["XCT"]["params"]
-    assert devices["XCV"]["nodes"] == ["VCTRL", "VSS"]
+    units = [name for name in devices if name.startswith("XCV")]
+    assert units and all(devices[name]["nodes"] == ["VCTRL", "VSS"] for name in units)
 
 
 def test_sizes_follow_the_design():
@@ -124,7 +126,9 @@ def test_sizes_follow_the_design():
     assert value_um(devices["XMAB"]["params"]["w"]) == loop["amplifier"]["pair_w_um"]
     assert value_um(devices["XMPO"]["params"]["w"]) == loop["amplifier"]["source_w_um"]
     assert value_um(devices["XRF"]["params"]["l"]) == loop["filter"]["r_l_um"]
-    assert value_um(devices["XCV"]["params"]["w"]) == loop["vctrl_cap"]["c_w_um"]
+    area = sum(value_um(d["params"]["w"]) * value_um(d["params"]["l"]) for name, d in devices.items()
+               if name.startswith("XCV"))
+    assert area == pytest.approx(loop["vctrl_cap"]["c_w_um"] * loop["vctrl_cap"]["c_l_um"])
     assert value_um(devices["XMR1"]["params"]["l"]) == loop["reference"]["l_um"]
     top = _devices(_cell("ook_pa", data))
     assert value_um(top["XRL"]["params"]["l"]) == data["top"]["vddl"]["r_l_um"]
@@ -160,3 +164,33 @@ def test_missing_loop_section_is_refused():
 def test_committed_netlist_is_current(cell):
     committed = (ROOT / "cells" / f"{cell}.spice").read_text()
     assert committed == render_cell(cell, design.load(), design.DEFAULT_PATH)
+
+
+# FINGERS AND MIM UNITS
+@pytest.mark.parametrize("width, count", [
+    (FINGER_MAX_UM, 1),              # at the limit, one finger
+    (FINGER_MAX_UM + 0.005, 2),      # one grid step past it
+    (24.0, 3),
+    (64.0, 7),
+    (0.5, 1),
+])
+def test_wide_devices_are_split_into_fingers(width, count):
+    assert finger_count(width) == count
+
+
+def test_every_mos_finger_is_within_the_limit():
+    for cell in ("pa_switch", "duty_loop", "ook_pa"):
+        for device in _cell(cell)["devices"]:
+            if device["model"].startswith("sg13_lv_"):
+                width = value_um(device["params"]["w"]) / int(device["params"]["ng"])
+                assert width <= FINGER_MAX_UM + 1e-9, device["name"]
+
+
+@pytest.mark.parametrize("width, length, units", [
+    (30.0, 30.0, [(30.0, 30.0)]),                    # the largest plate the generator draws
+    (30.01, 30.0, [(15.005, 30.0)] * 2),             # two grid steps wider: two units on the grid
+    (40.0, 40.0, [(20.0, 20.0)] * 4),
+    (10.5, 10.5, [(10.5, 10.5)]),
+])
+def test_large_mim_is_split_into_equal_units(width, length, units):
+    assert mim_units(width, length) == units

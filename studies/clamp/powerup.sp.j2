@@ -15,7 +15,7 @@ VDATA data 0 {{ vdd }}
 * START
 * Every node without an initial condition starts at 0 V as well, so the supplies step up at t = 0.
 * The kit's cap_cmim holds its charge on an inner node behind 55 mohm, which needs a condition of its own.
-.ic v(vctrl)={{ control_start }} v(xblock.xloop.xcv.1)={{ control_start }} v(xblock.xloop.ao)={{ control_start }}
+.ic v(vctrl)={{ control_start }} {% for cap in vctrl_caps %}v(xblock.xloop.{{ cap }}.1)={{ control_start }} {% endfor %} v(xblock.xloop.ao)={{ control_start }}
 .ic v(xblock.xloop.t)=0 v(xblock.xloop.xct.1)=0
 .ic v(xblock.xloop.f)={{ filter_start }} v(xblock.xloop.xcf.1)={{ filter_start }}
 

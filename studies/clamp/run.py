@@ -137,6 +137,7 @@ def deck_for(environment, design, condition, start, devices, probes=()):
     return environment.get_template("powerup.sp.j2").render(
         case=case_name(condition, start), **bench.corner_variables(corner, temp), board=bench.board(design),
         vdd=f"{VDD:g}", filter_start=f"{STARTS[start][0]:g}", control_start=f"{STARTS[start][1]:g}", saves=saves,
+        vctrl_caps=bench.vctrl_caps(design),
         devices=devices, probes=probes,
         tstep=seconds(TSTEP), tstop=seconds(TSTOP), late=seconds(LATE))
 

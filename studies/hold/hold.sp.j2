@@ -16,7 +16,7 @@ VDATA data 0 PWL(0 {{ vdd }} {{ off }} {{ vdd }} {{ off_end }} 0 {{ on }} 0 {{ o
 
 * START
 * Every node starts at 0 V, so the supplies step up at t = 0 and the loop settles from an empty VCTRL.
-.ic v(vctrl)=0 v(xblock.xloop.xcv.1)=0 v(xblock.xloop.ao)=0
+.ic v(vctrl)=0 {% for cap in vctrl_caps %}v(xblock.xloop.{{ cap }}.1)=0 {% endfor %} v(xblock.xloop.ao)=0
 .ic v(xblock.xloop.t)=0 v(xblock.xloop.xct.1)=0 v(xblock.xloop.f)=0 v(xblock.xloop.xcf.1)=0
 
 .control

@@ -162,7 +162,8 @@ def deck_for(environment, design, condition, phase):
     fall, rise = edge_times(off, on)
     return environment.get_template("hold.sp.j2").render(
         case=case_name(condition, phase), **bench.corner_variables(corner, temp), board=bench.board(design),
-        vdd=f"{VDD:g}", off=seconds(fall), off_end=seconds(fall + DATA_EDGE), on=seconds(rise),
+        vdd=f"{VDD:g}", vctrl_caps=bench.vctrl_caps(design), off=seconds(fall), off_end=seconds(fall + DATA_EDGE),
+        on=seconds(rise),
         on_end=seconds(rise + DATA_EDGE), tstep=seconds(TSTEP), tstop=seconds(stop))
 
 

@@ -14,7 +14,7 @@ VDATA data 0 {{ vdd }}
 
 * START AT THE RAILS
 * A cap_cmim keeps its charge on an inner node behind 55 mohm, so that node is set as well
-.ic v(vctrl)={{ vctrl_start }} v(xblock.xloop.xcv.1)={{ vctrl_start }} v(xblock.xloop.ao)={{ vctrl_start }}
+.ic v(vctrl)={{ vctrl_start }} {% for cap in vctrl_caps %}v(xblock.xloop.{{ cap }}.1)={{ vctrl_start }} {% endfor %} v(xblock.xloop.ao)={{ vctrl_start }}
 .ic v(xblock.xloop.f)={{ filter_start }} v(xblock.xloop.xcf.1)={{ filter_start }} v(xblock.xloop.fr)={{ filter_start }}
 .ic v(xblock.xloop.t)=0 v(xblock.xloop.xct.1)=0 v(xblock.xloop.tr)=0
 

@@ -193,7 +193,8 @@ def loop_transmission(gain, control_gain, vddl):
 
 # RUNS
 def variables(case, corner, temp, design):
-    return {"case": case, "vdd": f"{design['vdd_v']:g}", **bench.corner_variables(corner, temp)}
+    return {"case": case, "vdd": f"{design['vdd_v']:g}", "vctrl_caps": bench.vctrl_caps(design),
+            **bench.corner_variables(corner, temp)}
 
 
 def cell_files(design):
