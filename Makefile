@@ -5,11 +5,10 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SIGNOFF ?= signoff
 
 CELLS := pa_switch duty_loop ook_pa
-DRAWN := pa_switch
 NETLISTS := $(CELLS:%=build/cells/%.spice)
-GDS := $(DRAWN:%=build/gds/%.gds)
+GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlists layout gds cells venv test clean
+.PHONY: all netlists layout gds cells venv check-guard test clean
 .SECONDARY:
 
 all: netlists gds
@@ -32,10 +31,17 @@ cells: $(NETLISTS)
 	cp $(NETLISTS) cells/
 
 # LAYOUT
-layout: $(DRAWN:%=build/layout/%.tcl)
+# Each script also writes the cell's abstract (.json), which the top cell's script reads.
+layout: $(CELLS:%=build/layout/%.tcl)
 
-build/layout/pa_switch.tcl: build/cells/pa_switch.spice pasizer/layout/*.py templates/layout/*.j2 | venv
-	$(PY) -m pasizer.cli layout --netlist $< --out build/layout
+build/layout/%.tcl: build/cells/%.spice pasizer/layout/*.py templates/layout/*.j2 | venv
+	$(PY) -m pasizer.cli layout --cell $* --netlist $< --out build/layout
+
+build/layout/ook_pa.tcl: build/layout/pa_switch.tcl build/layout/duty_loop.tcl
+
+# Magic runs one at a time, and the top cell reads the subcells' .mag files
+build/layout/duty_loop.gds: build/layout/pa_switch.gds
+build/layout/ook_pa.gds: build/layout/duty_loop.gds
 
 build/layout/%.gds: build/layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $*.tcl > $*.magic.log 2>&1 \
@@ -50,8 +56,12 @@ build/gds/%.gds: build/layout/%.gds | venv
 gds: $(GDS)
 
 # CHECKS
+check-guard: build/gds/ook_pa.gds
+	$(PY) -m pasizer.cli check-guard $<
+
 test: all
 	$(PY) -m pytest
+	$(PY) -m pasizer.cli check-guard build/gds/ook_pa.gds
 	$(SIGNOFF) run signoff/ook_pa.toml
 
 clean:

@@ -15,10 +15,21 @@ def command_netlist(args):
 
 
 def command_layout(args):
-    from pasizer.layout.cell import write_layout_script
+    from pasizer.layout import cell, loop, top
 
-    for path in write_layout_script(args.design, args.netlist, args.out):
-        print(f"wrote {path}")
+    cells = LAYOUT_CELLS if args.cell == "all" else (args.cell,)
+    if args.netlist and len(cells) > 1:
+        raise PasizerError("--netlist names the netlist of one cell; give --cell too")
+    for name in cells:
+        netlist = args.netlist or args.netlists / f"{name}.spice"
+        if name == "pa_switch":
+            paths = cell.write_layout_script(args.design, netlist, args.out)
+        elif name == "duty_loop":
+            paths = loop.write_layout_script(netlist, args.out)
+        else:
+            paths = top.write_layout_script(netlist, args.out)
+        for path in paths:
+            print(f"wrote {path}")
 
 
 def command_tables(args):
@@ -61,6 +72,12 @@ def command_size(args):
     print(f"wrote {sizing.plot(result, args.plot)}")
 
 
+def command_check_guard(args):
+    from pasizer import guard
+
+    return guard.main([str(args.gds), "--cell", args.cell])
+
+
 def joined_values(arguments):
     """`--pout -5dBm` as `--pout=-5dBm`, because argparse takes a leading minus for an option."""
     joined = []
@@ -73,6 +90,7 @@ def joined_values(arguments):
 
 
 VALUE_OPTIONS = ("--pout", "--vdd", "--freq")
+LAYOUT_CELLS = ("pa_switch", "duty_loop", "ook_pa")  # the top cell reads the other two's abstracts
 TABLES_FOLDER = Path(__file__).resolve().parent.parent / "tables"
 
 
@@ -85,9 +103,12 @@ def main(argv=None):
     netlist.add_argument("--out", type=Path, default=Path("cells"))
     netlist.set_defaults(run=command_netlist)
 
-    layout = commands.add_parser("layout", help="write the Magic Tcl that draws pa_switch")
+    layout = commands.add_parser("layout", help="write the Magic Tcl that draws the cells")
+    layout.add_argument("--cell", choices=LAYOUT_CELLS + ("all",), default="all",
+                        help="one cell, or all three in order")
     layout.add_argument("--design", type=Path, default=design_file.DEFAULT_PATH)
-    layout.add_argument("--netlist", type=Path, default=Path("cells/pa_switch.spice"))
+    layout.add_argument("--netlists", type=Path, default=Path("cells"), help="folder of the cells' netlists")
+    layout.add_argument("--netlist", type=Path, help="the netlist of the one cell that --cell names")
     layout.add_argument("--out", type=Path, default=Path("build/layout"))
     layout.set_defaults(run=command_layout)
 
@@ -108,14 +129,19 @@ def main(argv=None):
     size.add_argument("--tables", type=Path, default=TABLES_FOLDER, help="device tables of `pasizer tables`")
     size.set_defaults(run=command_size)
 
+    check_guard = commands.add_parser("check-guard", help="check the VSS guard ring around the duty loop in a GDS")
+    check_guard.add_argument("gds", type=Path)
+    check_guard.add_argument("--cell", default="duty_loop", help="cell the ring must enclose")
+    check_guard.set_defaults(run=command_check_guard)
+
     arguments = list(sys.argv[1:] if argv is None else argv)
     args = parser.parse_args(joined_values(arguments))
     try:
-        args.run(args)
+        status = args.run(args)
     except PasizerError as error:
         print(f"pasizer: {error}", file=sys.stderr)
         return 2
-    return 0
+    return status or 0
 
 
 if __name__ == "__main__":

@@ -88,9 +88,14 @@ def test_unknown_device_has_no_generator():
         layout_cell.generator_params({"name": "XH", "model": "sg13_hv_nmos", "params": {}})
 
 
-def test_fingers_outside_the_switch_pair_are_refused():
-    with pytest.raises(PasizerError, match="only the switch pair"):
-        layout_cell.generator_params(_switch(ng="2"))
+def test_any_device_with_fingers_is_drawn_with_them():
+    params = layout_cell.generator_params({**_switch("6u", "2"), "name": "XMR1"})
+    assert re.search(r"^w 3\.000 l 0\.13 nf 2 .*conn_gates 1 .*viasrc 90 viadrn 90 ", params)
+
+
+def test_single_finger_device_has_its_own_gate_via():
+    params = layout_cell.generator_params(_switch("6u", "1"))
+    assert re.search(r"^w 6\.0 l 0\.13 nf 1 .*viagate 0 ", params)
 
 
 # FINGERS
@@ -105,7 +110,7 @@ def test_netlist_width_is_split_over_the_fingers(w, ng, count, width):
 
 
 def test_generator_gets_the_width_of_one_finger():
-    params = layout_cell.generator_params(_switch("6u", "4"), fingered=True)
+    params = layout_cell.generator_params(_switch("6u", "4"), fingered_pair=True)
     assert re.search(r"^w 1\.500 l 0\.13 nf 4 ", params)
 
 
@@ -130,7 +135,7 @@ def test_missing_width_is_refused():
     device = _switch()
     del device["params"]["w"]
     with pytest.raises(PasizerError, match="no w in the netlist"):
-        layout_cell.generator_params(device, fingered=True)
+        layout_cell.generator_params(device, fingered_pair=True)
 
 
 def test_finger_columns_alternate_drain_and_source():

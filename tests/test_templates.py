@@ -38,6 +38,19 @@ def _layout_variables():
     }
 
 
+def _shelf_variables():
+    box = "0.000um 0.000um"
+    return {
+        "cell": "duty_loop",
+        "netlist": "build/cells/duty_loop.spice",
+        "devices": [{"name": "XMR1", "generator": "sg13_lv_pmos", "params": "w 8.0 l 0.25", "box": box}],
+        "turned": [{"name": "XRF", "cell": "rppd_ABCDEF", "x": "1.000um", "y": "2.000um"}],
+        "instances": [{"name": "XLOOP", "cell": "duty_loop", "x": "0.000um", "y": "40.000um"}],
+        "paints": [{"layer": "metal4", "box": "0um 0um 1um 1um"}],
+        "labels": [{"name": "VDDL", "layer": "metal3", "index": 1, "box": "0um 0um 1um 1um"}],
+    }
+
+
 def _check_variables():
     data = design.load()
     _, sizes, network = sizing.committed(data)
@@ -51,6 +64,7 @@ TEMPLATES = {
     "benches/board.sp.j2": lambda: bench.board_variables(design.load(), aggressor=True),
     "layout/devices.tcl.j2": lambda: {"devices": [{"name": "XM1", "generator": "sg13_lv_nmos", "params": "w 6.0"}]},
     "layout/cell.tcl.j2": _layout_variables,
+    "layout/shelves.tcl.j2": _shelf_variables,
     "tables/sweep.sp.j2": lambda: tables.sweep_variables("sg13_lv_nmos", "tt", 27),
     "tables/threshold.sp.j2": lambda: tables.threshold_variables("sg13_lv_pmos", "ss", 0),
     "tables/ac.sp.j2": lambda: tables.ac_variables("sg13_lv_nmos"),

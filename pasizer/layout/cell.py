@@ -1,3 +1,4 @@
+import json
 import os
 import shutil
 import subprocess
@@ -70,24 +71,32 @@ def fingers(device):
     return count, round(width / FINGER_GRID) * FINGER_GRID
 
 
-def generator_params(device, fingered=False):
-    p = device["params"]
+def fingered(device):
+    return device["model"] in MOS and device["params"].get("ng", "1") != "1" and fingers(device)[0] > 1
+
+
+def generator_params(device, fingered_pair=False):
     if device["model"] in MOS:
-        if fingered:
+        if fingered_pair or fingered(device):
             count, width = fingers(device)
-            # The generator joins the gates with its own metal bar below the fingers
+            # The generator joins the gates with its own metal bar below the fingers. Full via columns
+            # end 0.105 um above that bar on wide fingers, under the metal2 spacing, so they stop short.
+            cover = 100 if fingered_pair else 90
             return (f"w {width:.3f} l {_size(device, 'l')} nf {count} guard 1 conn_gates 1 topc 0 botc 1 "
-                    f"viasrc 100 viadrn 100 viagate 100 viagl 100 set_y_to_guard {GUARD_Y}")
-        if p.get("ng", "1") != "1":
-            raise PasizerError(f"{device['name']}: only the switch pair is drawn with fingers")
+                    f"viasrc {cover} viadrn {cover} viagate 100 viagl 100 set_y_to_guard {GUARD_Y}")
         # The guard ring is pushed out to leave room for the gate's own via below the device
         return (f"w {_size(device, 'w')} l {_size(device, 'l')} nf 1 guard 1 topc 0 botc 1 "
                 f"viasrc 100 viadrn 100 viagate 0 viagl 100 set_y_to_guard {GUARD_Y}")
     if device["model"] == "rppd":
-        return f"w {_size(device, 'w')} l {_size(device, 'l')} bar 0 guard 1 viagl 100"
+        return f"w {_size(device, 'w')} l {_size(device, 'l')} bar 0 guard 1 viag{_guard_side(device)} 100"
     if device["model"] == "cap_cmim":
         return f"w {_size(device, 'w')} l {_size(device, 'l')}"
     raise PasizerError(f"{device['name']}: no generator for {device['model']}")
+
+
+def _guard_side(device):
+    """Side of a resistor's guard ring that carries its vias: l, or r where straps must cross the left side."""
+    return device.get("guard_side", "l")
 
 
 # ROW ORDER
@@ -213,6 +222,10 @@ def terminals(device, shape):
     clusters = _clusters(shape)
     nodes = device["nodes"]
     found = []
+    if fingered(device):
+        # Every source and drain column rises on its own strap; the channel track joins them
+        columns = [(net, x, y, "up", []) for net, x, y in finger_columns(device, shape)]
+        return columns + switch_terminals(device, shape)
     if device["model"] in MOS:
         for label, net in zip("DGSB", nodes):
             if label not in labels:
@@ -243,7 +256,8 @@ def terminals(device, shape):
     if device["model"] == "rppd":
         for label, net in zip(("R1", "R2", "B"), nodes):
             if label == "B":
-                box = min(clusters, key=lambda item: item[0])
+                outer = min if _guard_side(device) == "l" else max
+                box = outer(clusters, key=lambda item: item[0])
                 direction = "up"
             else:
                 _, x, y = labels[label]
@@ -349,6 +363,7 @@ def plan(cell, shapes):
     attach = []
     jumper_x = {}
     origins = {}
+    extents = []
     cursor = 0.0
     for index, name in enumerate(row):
         for net in jumper_after.get(index - 1, []):
@@ -359,12 +374,14 @@ def plan(cell, shapes):
         origin_y = -shape["bbox"][1]
         origins[name] = (origin_x, origin_y)
         placed.append({"name": name, "generator": devices[name]["model"],
-                       "params": generator_params(devices[name], fingered=name in pair),
+                       "params": generator_params(devices[name], fingered_pair=name in pair),
                        "box": f"{_um(origin_x + shape['fixed'][0])} {_um(origin_y + shape['fixed'][1])}"})
         for net, x, y, direction, extra in local[name]:
             attach.append((net, origin_x + x, origin_y + y, direction))
             for layer, box in extra:
                 drawing.rect(layer, origin_x + box[0], origin_y + box[1], origin_x + box[2], origin_y + box[3])
+        extents.append((origin_x + shape["bbox"][0], origin_y + shape["bbox"][1],
+                        origin_x + shape["bbox"][2], origin_y + shape["bbox"][3]))
         cursor = origin_x + shape["bbox"][2] + DEVICE_GAP
     row_top = max(shapes[name]["bbox"][3] - shapes[name]["bbox"][1] for name in row)
     row_left = min([0.0] + [x - JUMPER_PITCH / 2 for x in jumper_x.values()])
@@ -375,8 +392,12 @@ def plan(cell, shapes):
     # CAPACITORS
     # They go beyond the NAND end, because the switch pair holds the output edge
     edge = row_left - CAP_GAP
+    cap_extents = []
     for cap in caps:
+        right = edge
         entry, cap_attach, edge = _place_cap(drawing, cap, shapes[cap["name"]], edge, row_top / 2)
+        plate = magfile.merge(shapes[cap["name"]]["rects"]["metal5"])[0]
+        cap_extents.append((edge, (row_top - plate[3] + plate[1]) / 2, right, (row_top + plate[3] - plate[1]) / 2))
         placed.append(entry)
         attach.extend(cap_attach)
         edge -= CAP_GAP
@@ -410,22 +431,36 @@ def plan(cell, shapes):
     # PORTS
     ports = cell["ports"]
     labelled = set()
-    for net in (GROUND, OUTPUT):
+    pins = {}
+    for net in (GROUND, OUTPUT, switch_node(cell)):
         left, right, low, high = bars[net]
         x = right - 0.3 if net == OUTPUT else left + 0.3
-        drawing.label(net, "metal3", x, (low + high) / 2, ports.index(net) + 1)
-        labelled.add(net)
+        pins[net] = ("metal3", x, (low + high) / 2)
+        if net in ports:
+            drawing.label(net, "metal3", x, (low + high) / 2, ports.index(net) + 1)
+            labelled.add(net)
+    tracks = []
     for (net, direction), xs in sorted(spans.items()):
         track_y, width = (top if direction == "up" else bottom)[net]
         left = min(xs) - 0.4
         drawing.rect("metal3", left, track_y - width / 2, max(xs) + 0.4, track_y + width / 2)
+        tracks.append({"net": net, "y": track_y, "width": width, "left": left, "right": max(xs) + 0.4})
+        if net not in pins:
+            pins[net] = ("metal3", left + 0.15, track_y)
         if net in ports and net not in labelled:
             drawing.label(net, "metal3", left + 0.15, track_y, ports.index(net) + 1)
             labelled.add(net)
     unlabelled = set(ports) - labelled
     if unlabelled:
         raise PasizerError(f"ports without a track: {', '.join(sorted(unlabelled))}")
-    return {"devices": placed, "paints": drawing.paints, "labels": drawing.labels}
+    return {"devices": placed, "paints": drawing.paints, "labels": drawing.labels,
+            "abstract": {"cell": CELL, "tracks": tracks, "pins": pins, "extents": extents, "caps": cap_extents}}
+
+
+def switch_node(cell):
+    """The node between the switch and the cascode, X in the schematic."""
+    devices = {device["name"]: device for device in cell["devices"]}
+    return devices[arrange(cell)["switch"][1]]["nodes"][2]
 
 
 def _jumper_gaps(row, local, caps, last_gap):
@@ -551,10 +586,26 @@ def write_layout_script(design_path, netlist_path, out_dir):
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     pair = arrange(cell)["switch"]
-    probes = [{"name": d["name"], "generator": d["model"], "params": generator_params(d, fingered=d["name"] in pair)}
+    probes = [{"name": d["name"], "generator": d["model"], "params": generator_params(d, fingered_pair=d["name"] in pair)}
               for d in cell["devices"]]
     shapes = probe_devices(probes, out_dir / "devices")
     layout = plan(cell, shapes)
     script = out_dir / f"{CELL}.tcl"
     script.write_text(render("layout/cell.tcl.j2", cell=CELL, netlist=str(netlist_path), **layout))
+    (out_dir / f"{CELL}.json").write_text(json.dumps(abstract(layout), indent=1) + "\n")
     return [script]
+
+
+# ABSTRACT
+KEEPOUT_LAYERS = ("metal4", "via3", "via4", "metal5", "via5", "metal6")
+
+
+def abstract(layout):
+    """What the level above needs of the cell: extent, channel tracks, label points and metal4-up keepouts."""
+    boxes = [(paint["layer"], *(float(word[:-2]) for word in paint["box"].split())) for paint in layout["paints"]]
+    found = layout["abstract"]
+    everything = found["extents"] + found["caps"] + [box[1:] for box in boxes]
+    bbox = (min(b[0] for b in everything), min(b[1] for b in everything),
+            max(b[2] for b in everything), max(b[3] for b in everything))
+    keepouts = [box[1:] for box in boxes if box[0] in KEEPOUT_LAYERS] + found["caps"]
+    return {"cell": found["cell"], "bbox": bbox, "tracks": found["tracks"], "pins": found["pins"], "keepouts": keepouts}
