@@ -44,13 +44,15 @@ def _tracks(nets, start, upward):
     return centres
 
 
+def turned_box(box):
+    """A box turned 90 degrees clockwise about the origin, as `getcell CELL 90` turns a cell."""
+    return (box[1], -box[2], box[3], -box[0])
+
+
 def rotated(shape):
-    """A generator cell turned 90 degrees clockwise, as `getcell CELL 90` places it."""
-    def turn(box):
-        return (box[1], -box[2], box[3], -box[0])
-    return {"rects": {layer: [turn(box) for box in boxes] for layer, boxes in shape["rects"].items()},
+    return {"rects": {layer: [turned_box(box) for box in boxes] for layer, boxes in shape["rects"].items()},
             "labels": {name: (layer, y, -x) for name, (layer, x, y) in shape["labels"].items()},
-            "fixed": turn(shape["fixed"]), "bbox": turn(shape["bbox"])}
+            "fixed": turned_box(shape["fixed"]), "bbox": turned_box(shape["bbox"])}
 
 
 class Paint:
@@ -92,6 +94,7 @@ class Item:
         self.shape = rotated(shape) if turned else shape
         self.cap = device["model"] == "cap_cmim"
         self.island_up = False   # a capacitor's top plate leaves downwards unless it sits on another
+        self.forced = None       # the one direction of every strap, for an item stacked with another
         self.terminals = [] if self.cap else self._terminals(shape)
         if self.cap:
             plate = magfile.merge(self.shape["rects"]["metal5"])[0]
@@ -105,18 +108,19 @@ class Item:
         found = terminals(self.device, shape)
         if not self.turned:
             return found
-        return [(net, y, -x, direction, [(layer, (box[1], -box[2], box[3], -box[0])) for layer, box in extra])
+        return [(net, y, -x, direction, [(layer, turned_box(box)) for layer, box in extra])
                 for net, x, y, direction, extra in found]
 
+    def direction(self, given):
+        return self.forced or given
+
     def nets(self, direction):
+        """Nets whose straps leave towards the channel on that side."""
         if self.cap:
             top, bottom = self.device["nodes"]
-            return {bottom, top} if direction == "up" and self.island_up else {bottom} if direction == "up" \
-                else set() if self.island_up else {top}
-        return {net for net, _, _, given, _ in self.terminals if self._direction(given) == direction}
-
-    def _direction(self, given):
-        return getattr(self, "forced", None) or given
+            leaving = {"up": {bottom, top}, "down": set()} if self.island_up else {"up": {bottom}, "down": {top}}
+            return leaving[direction]
+        return {net for net, _, _, given, _ in self.terminals if self.direction(given) == direction}
 
 
 def expand(patterns, devices, taken):
@@ -222,7 +226,7 @@ class Plan:
                                 "params": generator_params(item.device),
                                 "box": f"{_um(origin_x + item.shape['fixed'][0])} {_um(origin_y + item.shape['fixed'][1])}"})
         for net, ax, ay, direction, extra in item.terminals:
-            self.attach.append((net, origin_x + ax, origin_y + ay, channels[item._direction(direction)]))
+            self.attach.append((net, origin_x + ax, origin_y + ay, channels[item.direction(direction)]))
             for layer, (x1, y1, x2, y2) in extra:
                 self.paint.rect(layer, origin_x + x1, origin_y + y1, origin_x + x2, origin_y + y2)
 
