@@ -9,10 +9,10 @@ again and the change was reviewed (*Design review of the plan*, "Review of the
 change after the rise-time PMOS study", points 10 to 16). The tables below
 keep track of what covers each fault as the block is built.
 
-Three cells exist. ``pa_switch`` is in its second revision, with the switch
-and last driver stage sized by ``pasizer size``, and is drawn and checked.
-``duty_loop`` and ``ook_pa`` exist as schematics (section "Loop change" below)
-and are listed in ``signoff/ook_pa.toml`` without a layout. ``pa_switch``
+Three cells exist, and all three are drawn and clean in drc, lvs and pex with
+rc extraction (section "Layout" below). ``pa_switch`` is in its second
+revision, with the switch and last driver stage sized by ``pasizer size``.
+``duty_loop`` and ``ook_pa`` follow the loop change below. ``pa_switch``
 contains the NAND, the control stage (a degenerated NMOS driven by VCTRL and
 a PMOS mirror whose output device is the rise-time PMOS), a five-stage driver
 whose first stage is starved by the rise-time PMOS, M1 and M2 drawn with
@@ -856,3 +856,55 @@ The VDDL current of the block with the wide sense inverter is 377 uA at
 tt 27 C and 25% (sense accuracy study, candidate sense_x6), against the
 258 uA of front end and 15 uA of loop bias that the sizing model budgets; the
 sizing model was not updated in this step.
+
+Layout
+------
+
+Step 4 drew ``duty_loop`` and ``ook_pa`` (README, section "Layout"). Three
+faults of the netlists or of the drawing showed up in the first ``signoff run``
+of the new cells and were fixed before the layout was committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 28 7 26 21
+
+   * - No.
+     - Point
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The 40 by 40 um VCTRL MIM cannot be drawn
+     - The kit's Magic generator for cap_cmim draws no plate larger than
+       30 um and clips a larger request, so lvs read the VCTRL capacitor as
+       900 um2 against the schematic's 1,600 um2. That capacitor is the
+       loop's dominant pole.
+     - medium
+     - The netlist writes a MIM larger than 30 um as equal units of at most
+       30 um, repeated instances with no m= (VCTRL: four of 20 by 20 um). The
+       loop, clamp and hold studies set every unit's inner node in their
+       starts.
+     - lvs of ``duty_loop`` and ``ook_pa`` in ``signoff run``;
+       ``tests/test_loop_netlist.py`` (units at and just past 30 um)
+   * - L2
+     - Wide fingers break the Metal2 spacing
+     - With full via columns, the generator's source and drain Metal2 of a
+       wide finger ends 0.105 um from its own gate bar, against 0.21 um
+       (M2.b); drc found 19 markers on the fingered devices of the loop, the
+       64/1 um clamp sink in seven fingers among them.
+     - low
+     - Fingered devices other than the switch pair draw via columns over 90%
+       of the finger, which leaves 0.5 um at 9.1 um fingers.
+     - drc of ``duty_loop`` and ``ook_pa``; ``tests/test_layout.py``
+   * - L3
+     - A turned resistor shorted to its guard ring
+     - The two filter rppd lie turned, one above the other. The upper one's
+       end straps leave upwards across the side of its guard ring that carries
+       the ring's vias, so both its ends met VSS on Metal2; lvs saw one rppd
+       where the schematic has two, and the tap filter's ends on VSS.
+     - high
+     - The upper rppd of a turned pair carries its guard vias on the other
+       side, which its straps do not cross.
+     - lvs of ``duty_loop`` and ``ook_pa``; ``tests/test_loop_layout.py``
+
