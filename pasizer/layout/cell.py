@@ -164,8 +164,17 @@ def probe_devices(devices, work):
     output = run_magic(work, "devices.tcl")
     shapes = {}
     for device in devices:
-        shapes[device["name"]] = magfile.read(work / f"{magfile.child_name(output, device['name'])}.mag")
+        child = magfile.child_name(output, device["name"])
+        shapes[device["name"]] = {**magfile.read(work / f"{child}.mag"), "cell": child}
     return shapes
+
+
+def read_netlist(path, name):
+    """One subcircuit of a rendered cell netlist."""
+    path = Path(path)
+    if not path.exists():
+        raise PasizerError(f"netlist {path} does not exist; run pasizer netlist first")
+    return parse_subckt(path.read_text(), name)
 
 
 def run_magic(work, script):
@@ -579,10 +588,7 @@ def _stack(drawing, x, y):
 # ENTRY
 def write_layout_script(design_path, netlist_path, out_dir):
     design_file.load(design_path)
-    netlist_path = Path(netlist_path)
-    if not netlist_path.exists():
-        raise PasizerError(f"netlist {netlist_path} does not exist; run pasizer netlist first")
-    cell = parse_subckt(netlist_path.read_text(), CELL)
+    cell = read_netlist(netlist_path, CELL)
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     pair = arrange(cell)["switch"]

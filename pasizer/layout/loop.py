@@ -2,9 +2,8 @@ import shutil
 from pathlib import Path
 
 from pasizer import PasizerError
-from pasizer.layout import magfile, shelves
-from pasizer.layout.cell import MOS, probe_devices
-from pasizer.spice import parse_subckt
+from pasizer.layout import shelves
+from pasizer.layout.cell import MOS, read_netlist
 
 CELL = "duty_loop"
 GROUND = "VSS"
@@ -72,10 +71,7 @@ def plan(cell, shapes):
 
 
 def write_layout_script(netlist_path, out_dir):
-    netlist_path = Path(netlist_path)
-    if not netlist_path.exists():
-        raise PasizerError(f"netlist {netlist_path} does not exist; run pasizer netlist first")
-    cell = parse_subckt(netlist_path.read_text(), CELL)
+    cell = read_netlist(netlist_path, CELL)
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     rows, caps, resistors = floorplan(cell)
@@ -83,10 +79,7 @@ def write_layout_script(netlist_path, out_dir):
     work = out_dir / f"{CELL}_devices"
     shapes = shelves.probe(devices, work)
     layout = plan(cell, shapes)
-    child_cells = {}
+    # A turned device is placed by getcell, which reads the probe's own drawing of it
     for entry in layout.turned:
-        text = (work / "devices.tcl.out").read_text()
-        child = magfile.child_name(text, entry["name"])
-        shutil.copy(work / f"{child}.mag", out_dir / f"{child}.mag")
-        child_cells[entry["name"]] = child
-    return [shelves.write(layout, out_dir, netlist_path, child_cells)]
+        shutil.copy(work / f"{shapes[entry['name']]['cell']}.mag", out_dir)
+    return [shelves.write(layout, out_dir, netlist_path, shapes)]

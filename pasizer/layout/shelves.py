@@ -6,7 +6,7 @@ import numpy as np
 
 from pasizer import PasizerError
 from pasizer.layout import magfile
-from pasizer.layout.cell import (CHANNEL_GAP, DEVICE_GAP, MOS, POWER_WIDTH, STRAP, VIA, VIA_EXTEND, WIDE_NETS,
+from pasizer.layout.cell import (CHANNEL_GAP, DEVICE_GAP, POWER_WIDTH, STRAP, VIA, VIA_EXTEND, WIDE_NETS,
                                  Drawing, _net_order, _place_cap, _um, generator_params, probe_devices, terminals)
 
 # SHELVES, um
@@ -219,8 +219,7 @@ class Plan:
         box = item.shape["bbox"]
         origin_x, origin_y = x - box[0], y - box[1]
         if item.turned:
-            self.turned.append({"name": item.name, "cell": None, "device": item.device,
-                                "x": origin_x, "y": origin_y})
+            self.turned.append({"name": item.name, "x": origin_x, "y": origin_y})
         else:
             self.placed.append({"name": item.name, "generator": item.device["model"],
                                 "params": generator_params(item.device),
@@ -379,13 +378,13 @@ def probe(devices, work):
     return probe_devices(probes, work)
 
 
-def write(plan, out_dir, netlist_path, child_cells):
+def write(plan, out_dir, netlist_path, shapes):
     """The Magic Tcl of a plan and its abstract, for the level above."""
     from pasizer.spice import render
 
     out_dir = Path(out_dir)
-    turned = [{"name": entry["name"], "cell": child_cells[entry["name"]], "x": _um(entry["x"]), "y": _um(entry["y"])}
-              for entry in plan.turned]
+    turned = [{"name": entry["name"], "cell": shapes[entry["name"]]["cell"], "x": _um(entry["x"]),
+               "y": _um(entry["y"])} for entry in plan.turned]
     instances = [{"name": entry["name"], "cell": entry["cell"], "x": _um(entry["x"]), "y": _um(entry["y"])}
                  for entry in plan.instances]
     drawing = plan.paint.written()

@@ -3,7 +3,7 @@ from pathlib import Path
 
 from pasizer import PasizerError
 from pasizer.layout import shelves
-from pasizer.spice import parse_subckt
+from pasizer.layout.cell import read_netlist
 
 CELL = "ook_pa"
 SUBCELLS = ("pa_switch", "duty_loop")  # from the driver side upwards
@@ -93,15 +93,10 @@ def _label(layout, name, point, index):
 def write_layout_script(netlist_path, out_dir):
     netlist_path = Path(netlist_path)
     out_dir = Path(out_dir)
-    if not netlist_path.exists():
-        raise PasizerError(f"netlist {netlist_path} does not exist; run pasizer netlist first")
-    cell = parse_subckt(netlist_path.read_text(), CELL)
+    cell = read_netlist(netlist_path, CELL)
     subcells, abstracts = {}, {}
     for name in SUBCELLS:
-        path = netlist_path.parent / f"{name}.spice"
-        if not path.exists():
-            raise PasizerError(f"netlist {path} does not exist; run pasizer netlist first")
-        subcells[name] = parse_subckt(path.read_text(), name)
+        subcells[name] = read_netlist(netlist_path.parent / f"{name}.spice", name)
         abstract = out_dir / f"{name}.json"
         try:
             abstracts[name] = json.loads(abstract.read_text())
@@ -110,4 +105,4 @@ def write_layout_script(netlist_path, out_dir):
     own = [device for device in cell["devices"] if device["model"] not in SUBCELLS]
     shapes = shelves.probe(own, out_dir / f"{CELL}_devices")
     layout = plan(cell, subcells, abstracts, shapes)
-    return [shelves.write(layout, out_dir, netlist_path, {})]
+    return [shelves.write(layout, out_dir, netlist_path, shapes)]
