@@ -9,13 +9,15 @@ from pasizer import PasizerError
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "templates"
 FINGER_MAX_UM = 10.0  # wider MOS devices are drawn, and so simulated, in equal fingers
+# The driver's nodes switch at 2.4 GHz, so its devices are kept short and their wiring with them
+DRIVER_FINGER_MAX_UM = 4.0
 MIM_MAX_UM = 30.0     # the kit's generator draws no larger MIM plate
 GRID_UM = 0.005
 
 
-def finger_count(width_um):
-    """Fingers of a MOS device of this total width, none wider than FINGER_MAX_UM."""
-    return max(1, math.ceil(width_um / FINGER_MAX_UM - 1e-9))
+def finger_count(width_um, limit_um=FINGER_MAX_UM):
+    """Fingers of a MOS device of this total width, none wider than the limit."""
+    return max(1, math.ceil(width_um / limit_um - 1e-9))
 
 
 def mim_units(width_um, length_um):
@@ -41,6 +43,7 @@ def environment(folder):
     )
     env.filters["fingers"] = finger_count
     env.globals["mim_units"] = mim_units
+    env.globals["driver_finger_um"] = DRIVER_FINGER_MAX_UM
     return env
 
 

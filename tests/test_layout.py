@@ -188,7 +188,8 @@ def test_row_runs_from_the_nand_through_the_driver_to_the_switch_pair(stages):
     assert row[-2:] == ["XM1", "XM2"]
     assert arrangement["switch"] == ("XM1", "XM2")
     names = [device["name"] for device in netlist["devices"]]
-    assert row[:start] == [name for name in names[:names.index("XMP1")] if not name.startswith("XC")]
+    assert sorted(row[:start]) == sorted(name for name in names[:names.index("XMP1")] if not name.startswith("XC"))
+    assert row[start - 1] == "XMPR"
     assert arrangement["caps"] == [d["name"] for d in netlist["devices"] if d["model"] == "cap_cmim"]
     assert sorted(row + arrangement["caps"]) == sorted(names)
 
@@ -205,9 +206,22 @@ def test_row_follows_the_wiring_not_the_netlist_order():
 def test_committed_netlist_row():
     netlist = parse_subckt((ROOT / "cells/pa_switch.spice").read_text(), "pa_switch")
     row = layout_cell.arrange(netlist)["row"]
-    assert row[:4] == ["XMNA", "XMNB", "XMPA", "XMPB"]
-    assert row.index("XMPR") < row.index("XMP1")
+    # the control stage first, then the NAND that drives stage 1, then the rise-time PMOS that feeds it
+    assert row[:3] == ["XMC", "XRC", "XMPM"]
+    assert row[3:9] == ["XMNA", "XMNB", "XMPA", "XMPB", "XMPR", "XMP1"]
     assert row[-3:] == ["XRCG", "XM1", "XM2"]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_devices_on_the_first_stage_stand_next_to_it_in_either_netlist_order(reverse):
+    netlist = parse_subckt((ROOT / "cells/pa_switch.spice").read_text(), "pa_switch")
+    devices = netlist["devices"]
+    front = devices[:next(index for index, d in enumerate(devices) if d["name"] == "XMP1")]
+    netlist["devices"] = (front[::-1] if reverse else front) + devices[len(front):]
+    row = layout_cell.arrange(netlist)["row"]
+    start = min(row.index("XMP1"), row.index("XMN1"))
+    assert row[start - 1] == "XMPR"
+    assert set(row[start - 5:start - 1]) == {"XMNA", "XMNB", "XMPA", "XMPB"}
 
 
 def test_minimal_netlist_row():

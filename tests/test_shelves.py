@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from pasizer import PasizerError
-from pasizer.layout import magfile, shelves
+from pasizer.layout import channels, magfile, shelves
 
 HERE = Path(__file__).parent
 NMOS = magfile.read(HERE / "fixtures/sg13_lv_nmos_w0p6.mag")
@@ -35,7 +35,8 @@ def _two_shelves(ports=("A", "VSS")):
 
 
 def _trunk_x(plan, net):
-    return plan.trunks[net][0]
+    [x] = [trunk[1] for trunk in plan.trunks if trunk[0] == net]
+    return x
 
 
 # GEOMETRY
@@ -80,7 +81,7 @@ def test_upper_capacitor_on_another_top_net_leaves_upwards():
     plan = shelves.Plan("test", [])
     plan.shelf([[lower, upper]])
     assert not lower.island_up and upper.island_up
-    channels = {net: channel for net, _, _, channel in plan.attach}
+    channels = {net: channel for net, _, _, channel in plan.elements[0]["attach"]}
     assert channels["T"] == 1 and channels["F"] == 0
 
 
@@ -97,22 +98,24 @@ def test_every_net_in_two_channels_gets_one_trunk():
     channels = {}
     for track in plan.tracks:
         channels.setdefault(track["net"], set()).add(track["channel"])
-    assert set(plan.trunks) == {net for net, found in channels.items() if len(found) > 1}
+    assert sorted(trunk[0] for trunk in plan.trunks) == sorted(net for net, found in channels.items() if len(found) > 1)
     vias = plan.paint.on("via3")
-    for net, (x, _, low, high) in plan.trunks.items():
+    metal4 = plan.paint.on("metal4")
+    for net, x, _, _, _ in plan.trunks:
         for track in plan.tracks:
             if track["net"] == net:
-                assert low < track["y"] < high
+                assert track["left"] < x < track["right"]
                 assert any(box[0] < x < box[2] and box[1] < track["y"] < box[3] for box in vias)
+                assert any(box[0] < x < box[2] and box[1] < track["y"] < box[3] for box in metal4)
 
 
 def test_trunks_of_two_nets_keep_their_spacing():
     plan = _two_shelves()
     plan.wire()
-    trunks = list(plan.trunks.values())
+    trunks = plan.trunks
     for first in range(len(trunks)):
         for second in range(first + 1, len(trunks)):
-            (x1, w1, _, _), (x2, w2, _, _) = trunks[first], trunks[second]
+            (_, x1, w1, _, _), (_, x2, w2, _, _) = trunks[first], trunks[second]
             assert abs(x1 - x2) >= (w1 + w2) / 2 + shelves.TRACK_SPACE - 1e-9
 
 
@@ -121,7 +124,7 @@ def test_trunk_moves_off_a_keepout():
     free.wire()
     x = _trunk_x(free, "A")
     blocked = _two_shelves()
-    blocked.keepouts.append((x - 0.2, -100.0, x + 0.2, 100.0))
+    blocked.elements[0]["keepouts"].append((x - 0.2, -100.0, x + 0.2, 100.0))
     blocked.wire()
     moved = _trunk_x(blocked, "A")
     assert abs(moved - x) >= 0.2 + shelves.KEEPOUT + shelves.TRACK / 2 - 1e-9
@@ -129,7 +132,7 @@ def test_trunk_moves_off_a_keepout():
 
 def test_no_room_for_a_trunk_fails():
     plan = _two_shelves()
-    plan.keepouts.append((-100.0, -100.0, 100.0, 100.0))
+    plan.elements[0]["keepouts"].append((-100.0, -100.0, 100.0, 100.0))
     with pytest.raises(PasizerError, match="no room for the metal4 trunk"):
         plan.wire()
 
@@ -138,8 +141,8 @@ def test_no_room_for_a_trunk_fails():
 def test_ring_closes_around_the_shelves_on_its_net():
     plan = _two_shelves()
     plan.wire(ring_net="VSS")
-    left = min(block[0] for block in plan.blocks)
-    bottom = min(block[1] for block in plan.blocks)
+    left = min(element["box"][0] for element in plan.elements)
+    bottom = min(element["box"][1] for element in plan.elements)
     diffusion = plan.paint.on("psubdiff")
     assert len(diffusion) == 4
     ring = (min(b[0] for b in diffusion), min(b[1] for b in diffusion),
@@ -147,8 +150,10 @@ def test_ring_closes_around_the_shelves_on_its_net():
     # inner edge RING_GAP from the contents
     assert ring[0] + shelves.RING_WIDTH == pytest.approx(left - shelves.RING_GAP)
     assert ring[1] + shelves.RING_WIDTH == pytest.approx(bottom - shelves.RING_GAP)
-    x, _, low, high = plan.trunks["VSS"]
-    assert low < ring[1] + shelves.RING_WIDTH / 2 and high > ring[3] - shelves.RING_WIDTH / 2
+    x = _trunk_x(plan, "VSS")
+    trunk = [box for box in plan.paint.on("metal4") if box[0] < x < box[2]]
+    assert min(box[1] for box in trunk) < ring[1] + shelves.RING_WIDTH / 2
+    assert max(box[3] for box in trunk) > ring[3] - shelves.RING_WIDTH / 2
     ties = [box for box in plan.paint.on("via1") if box[0] < x < box[2]]
     assert len(ties) == 2
 
@@ -183,3 +188,79 @@ def test_dummy_ties_every_terminal_to_one_net():
     assert copy["nodes"] == ["VDDL"] * 4 and copy["params"] == device["params"]
     copy["params"]["w"] = "1u"
     assert device["params"]["w"] == "0.6u"
+
+
+# CHANNEL PACKING
+def _width(net):
+    return 1.0 if net == "VSS" else 0.2
+
+
+def test_nets_apart_share_a_level_and_overlapping_ones_stack():
+    spans = {"A": (0.0, 2.0), "B": (2.5, 4.0), "C": (1.0, 3.0)}
+    found = channels.pack(spans, [], 1.0, True, _width, 0.26, 1.0)
+    # by hand: A and B lie 0.5 apart, past 0.26, so both sit on the first level; C overlaps them
+    assert found["A"] == found["B"] == pytest.approx((1.1, 0.2))
+    assert found["C"][0] == pytest.approx(1.0 + 0.2 + 0.26 + 0.1)
+
+
+@pytest.mark.parametrize("gap", [0.26, 0.2599])
+def test_tracks_just_inside_the_spacing_stack(gap):
+    found = channels.pack({"A": (0.0, 1.0), "B": (1.0 + gap, 2.0)}, [], 0.0, True, _width, 0.26, 1.0)
+    shared = found["A"][0] == pytest.approx(found["B"][0])
+    assert shared == (gap >= 0.26)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_short_net_goes_nearest_the_devices_in_either_order(order):
+    spans = dict(list({"LONG": (0.0, 10.0), "SHORT": (4.0, 5.0)}.items())[::order])
+    found = channels.pack(spans, [], 0.0, True, _width, 0.26, 1.0)
+    assert found["SHORT"][0] < found["LONG"][0]
+
+
+def test_track_clears_a_tall_device_only_over_it():
+    floor = [(0.0, 2.0, 5.0)]
+    found = channels.pack({"OVER": (1.0, 3.0), "BESIDE": (3.5, 5.0)}, floor, 1.0, True, _width, 0.26, 1.0)
+    assert found["OVER"][0] == pytest.approx(5.0 + 1.0 + 0.1)
+    assert found["BESIDE"][0] == pytest.approx(1.1)
+
+
+def test_lower_channel_packs_downwards():
+    found = channels.pack({"A": (0.0, 1.0)}, [(0.0, 1.0, -0.5)], -1.0, False, _width, 0.26, 1.0)
+    assert found["A"][0] == pytest.approx(-1.6)
+
+
+def test_track_without_extent_is_refused():
+    with pytest.raises(PasizerError, match="no extent"):
+        channels.pack({"A": (2.0, 1.0)}, [], 0.0, True, _width, 0.26, 1.0)
+
+
+# SUBCELLS
+def _abstract(name, net_left, net_right, wall):
+    """A 12 by 4 um subcell with a track of P and, on the same level, a foreign track that walls it in."""
+    tracks = [{"net": "P", "y": 1.0, "width": 0.2, "left": net_left, "right": net_right}]
+    return {"cell": name, "bbox": (0.0, 0.0, 12.0, 4.0), "tracks": tracks, "pins": {}, "keepouts": [],
+            "metal3": [(net_left, 0.9, net_right, 1.1), (wall[0], 0.9, wall[1], 1.1)]}
+
+
+def test_subcell_tracks_that_no_one_trunk_reaches_meet_on_a_jog():
+    plan = shelves.Plan("test", [])
+    plan.block(_abstract("low", 0.0, 2.0, (2.5, 12.0)), "XLOW", {"P": "P"})
+    plan.block(_abstract("high", 9.0, 12.0, (0.0, 8.0)), "XHIGH", {"P": "P"})
+    plan.wire(label=False)
+    lower, upper = sorted((trunk for trunk in plan.trunks if trunk[0] == "P"), key=lambda trunk: trunk[3])
+    # by hand: the lower track may grow to 2.5 - 0.26 - 0.4, the upper one down to 8.0 + 0.26 + 0.4
+    assert lower[1] <= 1.84 + 1e-9 and upper[1] >= 8.66 - 1e-9
+    [jog] = [track for track in plan.tracks if track["channel"] != int(track["channel"])]
+    assert jog["left"] < lower[1] and upper[1] < jog["right"]
+    low_box, high_box = plan.elements[0]["box"], plan.elements[1]["box"]
+    assert low_box[3] < jog["y"] < high_box[1]
+
+
+def test_subcell_track_that_reaches_the_other_needs_no_jog():
+    plan = shelves.Plan("test", [])
+    plan.block(_abstract("low", 0.0, 6.0, (6.5, 12.0)), "XLOW", {"P": "P"})
+    plan.block(_abstract("high", 5.0, 12.0, (0.0, 4.0)), "XHIGH", {"P": "P"})
+    plan.wire(label=False)
+    [trunk] = plan.trunks
+    assert 5.0 <= trunk[1] <= 6.0
+    assert all(track["channel"] == int(track["channel"]) for track in plan.tracks)

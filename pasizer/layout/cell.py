@@ -6,7 +6,7 @@ from pathlib import Path
 
 from pasizer import PasizerError
 from pasizer import design as design_file
-from pasizer.layout import magfile
+from pasizer.layout import channels, magfile
 from pasizer.spice import parse_subckt, render, value_um
 
 CELL = "pa_switch"
@@ -19,6 +19,7 @@ JUMPER_PITCH = 1.2       # extra room for each channel-to-channel jumper in a ga
 CHANNEL_GAP = 1.0        # from the device row to the first track
 TRACK_SPACE = 0.4        # metal3 track to track, above the wide-metal rule
 TRACK_WIDTH = 0.3
+TRACK_END = 0.4          # metal3 beyond the last via on a track
 POWER_WIDTH = 1.0
 STRAP = 0.2              # metal2 vertical width
 VIA = 0.2                # drawn via2 square; Magic derives the cut and the border
@@ -142,8 +143,32 @@ def arrange(cell):
     taken = {d["name"] for d in stages + caps + [switch, cascode]}
     before = [d for d in devices[:first] if d["name"] not in taken]
     after = [d for d in devices[first:] if d["name"] not in taken]
-    row = [d["name"] for d in before + stages + after] + [switch["name"], cascode["name"]]
+
+    # The first stage's input and its PMOS source are the slowest nodes of the chain, so the gate that drives
+    # the input and the device that feeds the source stand next to the stage, the feeding one nearest
+    head = stages[:2]
+    feeding = [d for d in before if d["model"] in MOS and d["nodes"][0] in {h["nodes"][2] for h in head} - SUPPLIES]
+    driving = _connected(before, head[0]["nodes"][1], feeding)
+    rest = [d for d in before if d not in driving and d not in feeding]
+    row = [d["name"] for d in rest + driving + feeding + stages + after] + [switch["name"], cascode["name"]]
     return {"row": row, "switch": (switch["name"], cascode["name"]), "caps": [d["name"] for d in caps]}
+
+
+SUPPLIES = {"VDD", "VDDL", "VSS"}
+
+
+def _connected(devices, net, left_out):
+    """Devices joined to a net through other nets, supplies aside, in their own order."""
+    found, nets, grown = [], {net}, True
+    while grown:
+        grown = False
+        for device in devices:
+            if device in found or device in left_out or not nets & set(device["nodes"]):
+                continue
+            found.append(device)
+            nets |= set(device["nodes"]) - SUPPLIES
+            grown = True
+    return [device for device in devices if device in found]
 
 
 def _only(found, what):
@@ -339,16 +364,8 @@ class Drawing:
                             "box": " ".join(_um(v) for v in (x - 0.1, y - 0.1, x + 0.1, y + 0.1))})
 
 
-def _tracks(nets, start, upward):
-    """Track centre for each net, stacked away from the row."""
-    centres = {}
-    edge = start
-    for net in nets:
-        width = POWER_WIDTH if net in WIDE_NETS else TRACK_WIDTH
-        centre = edge + width / 2 if upward else edge - width / 2
-        centres[net] = (centre, width)
-        edge = edge + width + TRACK_SPACE if upward else edge - width - TRACK_SPACE
-    return centres
+def _track_width(net):
+    return POWER_WIDTH if net in WIDE_NETS else TRACK_WIDTH
 
 
 def plan(cell, shapes):
@@ -372,7 +389,7 @@ def plan(cell, shapes):
     attach = []
     jumper_x = {}
     origins = {}
-    extents = []
+    extents_of_row = []
     cursor = 0.0
     for index, name in enumerate(row):
         for net in jumper_after.get(index - 1, []):
@@ -389,8 +406,8 @@ def plan(cell, shapes):
             attach.append((net, origin_x + x, origin_y + y, direction))
             for layer, box in extra:
                 drawing.rect(layer, origin_x + box[0], origin_y + box[1], origin_x + box[2], origin_y + box[3])
-        extents.append((origin_x + shape["bbox"][0], origin_y + shape["bbox"][1],
-                        origin_x + shape["bbox"][2], origin_y + shape["bbox"][3]))
+        extents_of_row.append((origin_x + shape["bbox"][0], origin_y + shape["bbox"][1],
+                               origin_x + shape["bbox"][2], origin_y + shape["bbox"][3]))
         cursor = origin_x + shape["bbox"][2] + DEVICE_GAP
     row_top = max(shapes[name]["bbox"][3] - shapes[name]["bbox"][1] for name in row)
     row_left = min([0.0] + [x - JUMPER_PITCH / 2 for x in jumper_x.values()])
@@ -412,10 +429,20 @@ def plan(cell, shapes):
         edge -= CAP_GAP
 
     # CHANNELS
-    nets_up = sorted({a[0] for a in attach if a[3] == "up"} | set(jumper_x), key=_net_order)
-    nets_down = sorted({a[0] for a in attach if a[3] == "down"} | set(jumper_x), key=_net_order)
-    top = _tracks(nets_up, max(row_top, bars_top) + CHANNEL_GAP, upward=True)
-    bottom = _tracks(nets_down, -CHANNEL_GAP, upward=False)
+    # Tracks are packed over what lies under them, so a short net between small devices keeps its straps short
+    reach = {"up": {}, "down": {}}
+    for net, x, _, direction in attach:
+        reach[direction].setdefault(net, []).append(x)
+    for net, x in jumper_x.items():
+        for found in reach.values():
+            found.setdefault(net, []).append(x)
+    extents = {direction: {net: (min(xs) - TRACK_END, max(xs) + TRACK_END) for net, xs in found.items()}
+               for direction, found in reach.items()}
+    switch_left, switch_right = bars[GROUND][0], bars[OUTPUT][1]
+    above = [(x1, x2, y2) for x1, _, x2, y2 in extents_of_row + cap_extents] + [(switch_left, switch_right, bars_top)]
+    below = [(x1, x2, y1) for x1, y1, x2, _ in extents_of_row + cap_extents]
+    top = channels.pack(extents["up"], above, CHANNEL_GAP, True, _track_width, TRACK_SPACE, CHANNEL_GAP)
+    bottom = channels.pack(extents["down"], below, -CHANNEL_GAP, False, _track_width, TRACK_SPACE, CHANNEL_GAP)
 
     spans = {}
     for net, x, y, direction in attach:
@@ -433,8 +460,12 @@ def plan(cell, shapes):
         spans.setdefault((net, "up"), []).append(x)
         spans.setdefault((net, "down"), []).append(x)
 
-    # The ground bar rises into the ground track, the first one above the row
+    # The ground bar rises into the ground track, so no other track may lie between them
     left, right, low, _ = bars[GROUND]
+    for net, (track_y, width) in top.items():
+        first, last = extents["up"][net]
+        if net != GROUND and first < right + TRACK_SPACE and last > left - TRACK_SPACE and track_y < top[GROUND][0]:
+            raise PasizerError(f"the track of {net} lies between the ground bar and the ground track")
     drawing.rect("metal3", left, low, right, top[GROUND][0] + top[GROUND][1] / 2)
 
     # PORTS
@@ -463,7 +494,7 @@ def plan(cell, shapes):
     if unlabelled:
         raise PasizerError(f"ports without a track: {', '.join(sorted(unlabelled))}")
     return {"devices": placed, "paints": drawing.paints, "labels": drawing.labels,
-            "abstract": {"cell": CELL, "tracks": tracks, "pins": pins, "extents": extents, "caps": cap_extents}}
+            "abstract": {"cell": CELL, "tracks": tracks, "pins": pins, "extents": extents_of_row, "caps": cap_extents}}
 
 
 def switch_node(cell):
@@ -614,4 +645,6 @@ def abstract(layout):
     bbox = (min(b[0] for b in everything), min(b[1] for b in everything),
             max(b[2] for b in everything), max(b[3] for b in everything))
     keepouts = [box[1:] for box in boxes if box[0] in KEEPOUT_LAYERS] + found["caps"]
-    return {"cell": found["cell"], "bbox": bbox, "tracks": found["tracks"], "pins": found["pins"], "keepouts": keepouts}
+    metal3 = [box[1:] for box in boxes if box[0] == "metal3"]
+    return {"cell": found["cell"], "bbox": bbox, "tracks": found["tracks"], "pins": found["pins"], "keepouts": keepouts,
+            "metal3": metal3}

@@ -5,9 +5,9 @@ from pathlib import Path
 import numpy as np
 
 from pasizer import PasizerError
-from pasizer.layout import magfile
+from pasizer.layout import channels, magfile
 from pasizer.layout.cell import (CHANNEL_GAP, DEVICE_GAP, POWER_WIDTH, STRAP, VIA, VIA_EXTEND, WIDE_NETS,
-                                 Drawing, _net_order, _place_cap, _um, generator_params, probe_devices, terminals)
+                                 Drawing, _place_cap, _um, generator_params, probe_devices, terminals)
 
 # SHELVES, um
 SHELF_GAP = 1.0          # top track of one shelf to the lowest track of the next
@@ -29,19 +29,12 @@ RING_PAD = 0.6           # metal pads of the via stack that ties the ring
 
 
 # GEOMETRY
+def _extent(track):
+    return min(track["xs"]) - TRACK_END, max(track["xs"]) + TRACK_END
+
+
 def _width(net):
     return POWER_WIDTH if net in WIDE_NETS else TRACK
-
-
-def _tracks(nets, start, upward):
-    """Track centre and width for each net, stacked away from the devices."""
-    centres = {}
-    edge = start
-    for net in nets:
-        width = _width(net)
-        centres[net] = (edge + width / 2 if upward else edge - width / 2, width)
-        edge += (width + TRACK_SPACE) * (1 if upward else -1)
-    return centres
 
 
 def turned_box(box):
@@ -144,7 +137,11 @@ def dummy(device, net, name):
 
 # SHELF PLACEMENT
 class Plan:
-    """Shelves of device columns with metal3 channels, joined across channels by metal4 trunks."""
+    """Shelves of devices and subcells stacked upwards, with metal3 channels joined by metal4 trunks.
+
+    Shelves are placed in x at once and in y only when the cell is wired, because a channel's depth depends on
+    where the trunks reach it: a track is drawn out to its trunk before the channel is packed.
+    """
 
     def __init__(self, cell, ports):
         self.cell = cell
@@ -153,17 +150,16 @@ class Plan:
         self.placed = []          # devices drawn by gencell at a box
         self.turned = []          # devices placed turned, by getcell
         self.instances = []       # subcells of the project
-        self.attach = []          # (net, x, y, channel)
-        self.tracks = []          # dicts: net, channel, y, width, xs
-        self.keepouts = []        # metal4 and capacitor boxes that trunks must clear
-        self.blocks = []          # (left, bottom, right, top) of each shelf or subcell
-        self.trunks = {}
-        self.top = 0.0
+        self.elements = []        # shelves and subcells, bottom to top
+        self.tracks = []          # dicts: net, channel, y, width, xs (given: a subcell's, drawn only when grown)
+        self.trunks = []          # net, x, width, lowest and highest channel
+        self.offsets = {}         # subcell instance: dx, dy
         self.channels = 0
+        self.missing_labels = set()
 
     # SHELVES
     def shelf(self, columns, left=0.0):
-        """Place columns of items left to right above what is placed; a column's items stack upwards."""
+        """Columns of items left to right above what is placed; a column's items stack upwards."""
         for column in columns:
             names = ", ".join(item.name for item in column)
             if len(column) > 2:
@@ -177,44 +173,33 @@ class Plan:
                 upper.island_up = lower.device["nodes"][0] != upper.device["nodes"][0]
             elif len(column) == 2:
                 column[0].forced, column[1].forced = "down", "up"
-        items = [item for column in columns for item in column]
-        nets_down = sorted(set().union(*(item.nets("down") for item in items)), key=_net_order)
-        nets_up = sorted(set().union(*(item.nets("up") for item in items)), key=_net_order)
-        down_height = sum(_width(net) + TRACK_SPACE for net in nets_down)
-        base = self.top + (SHELF_GAP if self.blocks else 0.0) + down_height + CHANNEL_GAP
-        band = max(sum(item.height for item in column) + STACK_GAP * (len(column) - 1) for column in columns)
-        channel_down, channel_up = self.channels, self.channels + 1
-        self.channels += 2
 
+        element = {"kind": "shelf", "down": self.channels, "up": self.channels + 1, "attach": [], "extents": [],
+                   "keepouts": [], "left": left,
+                   "from": (len(self.paint.boxes), len(self.placed), len(self.turned))}
+        self.channels += 2
         cursor = left
         for column in columns:
-            width = max(item.width for item in column)
-            y = base
+            y = 0.0
             for item in column:
-                self._place(item, cursor, y, base + band / 2, channel_down, channel_up)
+                self._place(item, cursor, y, element)
+                element["extents"].append((cursor, y, cursor + item.width, y + item.height))
                 y += item.height + STACK_GAP
-            cursor += width + DEVICE_GAP
+            cursor += max(item.width for item in column) + DEVICE_GAP
+        element["right"] = cursor - DEVICE_GAP
+        element["to"] = (len(self.paint.boxes), len(self.placed), len(self.turned))
+        self.elements.append(element)
 
-        down = _tracks(nets_down, base - CHANNEL_GAP, upward=False)
-        up = _tracks(nets_up, base + band + CHANNEL_GAP, upward=True)
-        for channel, centres in ((channel_down, down), (channel_up, up)):
-            for net, (y, width) in centres.items():
-                self.tracks.append({"net": net, "channel": channel, "y": y, "width": width, "xs": []})
-        top = max([base + band] + [y + width / 2 for y, width in up.values()])
-        bottom = min([base] + [y - width / 2 for y, width in down.values()])
-        self.blocks.append((left, bottom, cursor - DEVICE_GAP, top))
-        self.top = top
-
-    def _place(self, item, x, y, middle, channel_down, channel_up):
-        channels = {"down": channel_down, "up": channel_up}
+    def _place(self, item, x, y, element):
+        channels = {"down": element["down"], "up": element["up"]}
         if item.cap:
             entry, attach, _ = _place_cap(self.paint, item.device, item.shape, x + item.width, y + item.height / 2)
             self.placed.append(entry)
-            self.keepouts.append((x, y, x + item.width, y + item.height))
+            element["keepouts"].append((x, y, x + item.width, y + item.height))
             for net, ax, ay, direction in attach:
                 if item.island_up and net == item.device["nodes"][0]:
                     direction = "up"
-                self.attach.append((net, ax, ay, channels[direction]))
+                element["attach"].append((net, ax, ay, channels[direction]))
             return
         box = item.shape["bbox"]
         origin_x, origin_y = x - box[0], y - box[1]
@@ -225,102 +210,271 @@ class Plan:
                                 "params": generator_params(item.device),
                                 "box": f"{_um(origin_x + item.shape['fixed'][0])} {_um(origin_y + item.shape['fixed'][1])}"})
         for net, ax, ay, direction, extra in item.terminals:
-            self.attach.append((net, origin_x + ax, origin_y + ay, channels[item.direction(direction)]))
+            element["attach"].append((net, origin_x + ax, origin_y + ay, channels[item.direction(direction)]))
             for layer, (x1, y1, x2, y2) in extra:
                 self.paint.rect(layer, origin_x + x1, origin_y + y1, origin_x + x2, origin_y + y2)
 
     def block(self, abstract, name, connections, left=0.0):
         """A subcell of the project above what is placed, its port tracks joined to the nets named."""
-        x1, y1, x2, y2 = abstract["bbox"]
-        dx = left - x1
-        dy = self.top + (SHELF_GAP if self.blocks else 0.0) - y1
-        self.instances.append({"cell": abstract["cell"], "name": name, "x": dx, "y": dy})
-        self.blocks.append((x1 + dx, y1 + dy, x2 + dx, y2 + dy))
-        self.top = y2 + dy
-        for box in abstract["keepouts"]:
-            self.keepouts.append((box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy))
-        channel = self.channels
+        self.elements.append({"kind": "block", "channel": self.channels, "abstract": abstract, "name": name,
+                              "connections": connections, "dx": left - abstract["bbox"][0]})
         self.channels += 1
-        for track in abstract["tracks"]:
-            if track["net"] not in connections:
-                continue
-            self.tracks.append({"net": connections[track["net"]], "channel": channel, "y": track["y"] + dy,
-                                "width": track["width"], "xs": [track["left"] + dx + TRACK_END,
-                                                                track["right"] + dx - TRACK_END],
-                                "given": True})
-        return dx, dy
 
     # WIRING
     def wire(self, ring_net=None, label=True):
-        """Straps to the tracks, trunks between channels, an optional guard ring on ring_net, port labels."""
-        tracks = {(track["net"], track["channel"]): track for track in self.tracks}
-        for net, x, y, channel in self.attach:
-            track = tracks[(net, channel)]
-            sign = 1 if track["y"] > y else -1
-            self.paint.rect("metal2", x - STRAP / 2, y - sign * VIA_EXTEND, x + STRAP / 2, track["y"] + sign * VIA_EXTEND)
-            self.paint.square("via2", x, track["y"], VIA)
-            track["xs"].append(x)
+        """Trunks, packed channels, the stack of shelves, straps, an optional guard ring on ring_net, labels."""
+        spans, given = self._reach()
+        left = min(self._extent_x(element)[0] for element in self.elements)
+        right = max(self._extent_x(element)[1] for element in self.elements)
+        nets = {}
+        for (channel, net) in spans:
+            nets.setdefault(net, set()).add(channel)
+        for (channel, net) in given:
+            nets.setdefault(net, set()).add(channel)
+        needs = [net for net, found in nets.items() if len(found) > 1 or net == ring_net]
+        needs.sort(key=lambda net: (net not in WIDE_NETS, -len(nets[net]), net))
+        for net in needs:
+            self._connect(net, nets[net], spans, given, left, right, net == ring_net)
 
-        left = min(block[0] for block in self.blocks)
-        right = max(block[2] for block in self.blocks)
+        self._stack(spans)
+        self._straps()
         ring = None
         if ring_net:
-            bottom = min(block[1] for block in self.blocks) - RING_GAP - RING_WIDTH / 2
-            top = max(block[3] for block in self.blocks) + RING_GAP + RING_WIDTH / 2
-            ring = (left - RING_GAP - RING_WIDTH / 2, bottom, right + RING_GAP + RING_WIDTH / 2, top)
-
-        by_net = {}
-        for track in self.tracks:
-            by_net.setdefault(track["net"], []).append(track)
-        needs = [net for net, found in by_net.items() if len(found) > 1 or net == ring_net]
-        needs.sort(key=lambda net: (net not in WIDE_NETS, -len(by_net[net]), net))
-        for net in needs:
-            ends = (ring[1], ring[3]) if net == ring_net else None
-            self._trunk(net, by_net[net], left, right, ends)
-
-        for track in self.tracks:
-            if track.get("given") and track["net"] not in self.trunks:
-                continue
-            xs = track["xs"] + ([self.trunks[track["net"]][0]] if track["net"] in self.trunks else [])
-            if not xs:
-                raise PasizerError(f"track of {track['net']} has nothing on it")
-            half = track["width"] / 2
-            self.paint.rect("metal3", min(xs) - TRACK_END, track["y"] - half, max(xs) + TRACK_END, track["y"] + half)
-            track["left"], track["right"] = min(xs) - TRACK_END, max(xs) + TRACK_END
+            boxes = [element["box"] for element in self.elements]
+            ring = (left - RING_GAP - RING_WIDTH / 2, min(box[1] for box in boxes) - RING_GAP - RING_WIDTH / 2,
+                    right + RING_GAP + RING_WIDTH / 2, max(box[3] for box in boxes) + RING_GAP + RING_WIDTH / 2)
+        self._draw_trunks(ring)
         if ring:
             self._ring(ring, ring_net)
         if label:
             self._labels()
 
-    def _trunk(self, net, tracks, left, right, ends):
+    def _reach(self):
+        """Strap positions of each net in each shelf channel, and the subcell track that each port net joins."""
+        spans = {}
+        given = {}
+        for element in self.elements:
+            if element["kind"] == "shelf":
+                for net, x, _, channel in element["attach"]:
+                    spans.setdefault((channel, net), []).append(x)
+                continue
+            abstract, dx = element["abstract"], element["dx"]
+            for track in abstract["tracks"]:
+                outer = element["connections"].get(track["net"])
+                if outer is None:
+                    continue
+                found = given.setdefault((element["channel"], outer), [])
+                found.append({"net": outer, "channel": element["channel"], "y": track["y"], "width": track["width"],
+                              "xs": [track["left"] + dx + TRACK_END, track["right"] + dx - TRACK_END],
+                              "element": element})
+        return spans, given
+
+    def _extent_x(self, element):
+        if element["kind"] == "shelf":
+            return element["left"], element["right"]
+        box = element["abstract"]["bbox"]
+        return box[0] + element["dx"], box[2] + element["dx"]
+
+    def _connect(self, net, channels_of_net, spans, given, left, right, whole):
+        """One trunk for the net, or two that meet on a track in the gap between two elements."""
+        found = self._trunk(net, channels_of_net, spans, given, left, right, whole)
+        if found:
+            self._commit(found, spans)
+            return
+        if not whole:
+            for gap in self._gaps(channels_of_net):
+                lower = self._trunk(net, {c for c in channels_of_net if c < gap} | {gap}, spans, given, left, right, False)
+                if lower is None:
+                    continue
+                self._commit(lower, spans)
+                upper = self._trunk(net, {c for c in channels_of_net if c > gap} | {gap}, spans, given, left, right, False)
+                if upper:
+                    self._commit(upper, spans)
+                    return
+                self._undo(lower, spans)
+        raise PasizerError(f"no room for the metal4 trunk of {net}")
+
+    def _gaps(self, channels_of_net):
+        """Gap channels between neighbouring elements inside the net's span, from the middle out."""
+        low, high = min(channels_of_net), max(channels_of_net)
+        found = []
+        for below, above in zip(self.elements, self.elements[1:]):
+            last = below["up"] if below["kind"] == "shelf" else below["channel"]
+            if low <= last < high:
+                found.append(last + 0.5)
+        middle = (low + high) / 2
+        return sorted(found, key=lambda gap: abs(gap - middle))
+
+    def _commit(self, found, spans):
+        net, x, width, channels_of_net, chosen, low, high = found
+        self.trunks.append((net, x, width, low, high))
+        for channel in channels_of_net:
+            if (channel, net) in spans or channel != int(channel):
+                spans.setdefault((channel, net), []).append(x)
+        for track in chosen:
+            track["xs"].append(x)
+            self.tracks.append(dict(track, given=True))
+
+    def _undo(self, found, spans):
+        net, x, _, channels_of_net, chosen, _, _ = found
+        self.trunks.pop()
+        for channel in channels_of_net:
+            xs = spans.get((channel, net))
+            if xs:
+                xs.remove(x)
+                if not xs:
+                    del spans[(channel, net)]
+        for track in chosen:
+            track["xs"].remove(x)
+            self.tracks.pop()
+
+    def _trunk(self, net, channels_of_net, spans, given, left, right, whole):
+        """Trunk position for the net over the channels, or None where no position is free."""
         width = _width(net)
-        low = min(track["y"] for track in tracks) if ends is None else ends[0]
-        high = max(track["y"] for track in tracks) if ends is None else ends[1]
+        low, high = (-1, self.channels) if whole else (min(channels_of_net), max(channels_of_net))
         grid = np.arange(left, right + TRUNK_STEP / 2, TRUNK_STEP)
         free = np.ones(grid.shape, dtype=bool)
-        obstacles = [(x, width_other, y1, y2) for x, width_other, y1, y2 in self.trunks.values()]
-        for x1, y1, x2, y2 in self.keepouts + self._metal4():
-            if y2 + KEEPOUT > low - VIA_EXTEND and y1 - KEEPOUT < high + VIA_EXTEND:
-                free &= ~((grid > x1 - KEEPOUT - width / 2) & (grid < x2 + KEEPOUT + width / 2))
-        for x, width_other, y1, y2 in obstacles:
-            if y2 + TRACK_SPACE > low - VIA_EXTEND and y1 - TRACK_SPACE < high + VIA_EXTEND:
-                reach = (width + width_other) / 2 + TRACK_SPACE
-                free &= ~((grid > x - reach) & (grid < x + reach))
-        if not free.any():
-            raise PasizerError(f"no room for the metal4 trunk of {net}")
-        cost = np.zeros(grid.shape)
-        for track in tracks:
-            xs = track["xs"]
-            cost += np.maximum(0, min(xs) - grid) + np.maximum(0, grid - max(xs))
-        cost = np.where(free, cost, np.inf)
-        x = float(grid[int(np.argmin(cost))])
-        self.trunks[net] = (x, width, low - VIA_EXTEND, high + VIA_EXTEND)
-        self.paint.rect("metal4", x - width / 2, low - VIA_EXTEND, x + width / 2, high + VIA_EXTEND)
-        for track in tracks:
-            self.paint.square("via3", x, track["y"], VIA)
 
-    def _metal4(self):
-        return [box for box in self.paint.on("metal4", "via3", "via4")]
+        def forbid(x1, x2, margin):
+            nonlocal free
+            free &= ~((grid > x1 - margin - width / 2) & (grid < x2 + margin + width / 2))
+
+        # Subcell tracks: one for each subcell, the one nearest the rest of the net
+        chosen = []
+        for channel in sorted(channels_of_net):
+            found = given.get((channel, net))
+            if found:
+                pick = min if channel == high else max
+                chosen.append(pick(found, key=lambda track: track["y"]))
+
+        # KEEPOUTS
+        for element in self.elements:
+            if element["kind"] == "shelf":
+                if low <= element["down"] and high >= element["up"]:
+                    for x1, _, x2, _ in element["keepouts"]:
+                        forbid(x1, x2, KEEPOUT)
+                continue
+            channel, dx = element["channel"], element["dx"]
+            if not low <= channel <= high:
+                continue
+            # The trunk leaves a subcell at either end of it from the track it joins there
+            start = [track["y"] for track in chosen if track["element"] is element]
+            for x1, y1, x2, y2 in element["abstract"]["keepouts"]:
+                if channel == low and start and y2 < start[0] - KEEPOUT:
+                    continue
+                if channel == high and start and y1 > start[0] + KEEPOUT:
+                    continue
+                forbid(x1 + dx, x2 + dx, KEEPOUT)
+        for _, x, width_other, first, last in self.trunks:
+            if first <= high and last >= low:
+                forbid(x - width_other / 2, x + width_other / 2, TRACK_SPACE)
+
+        # A subcell track grows along its own level to reach the trunk, so no other metal3 may lie in the way
+        for track in chosen:
+            near, far = _extent(track)
+            half = track["width"] / 2 + TRACK_SPACE
+            dx = track["element"]["dx"]
+            for x1, y1, x2, y2 in track["element"]["abstract"]["metal3"]:
+                if y2 <= track["y"] - half or y1 >= track["y"] + half:
+                    continue
+                if x1 + dx >= far:
+                    free &= grid <= x1 + dx - TRACK_SPACE - TRACK_END
+                elif x2 + dx <= near:
+                    free &= grid >= x2 + dx + TRACK_SPACE + TRACK_END
+        if not free.any():
+            return None
+
+        cost = np.zeros(grid.shape)
+        reaches = [xs for (channel, name), xs in spans.items() if name == net and channel in channels_of_net and xs]
+        for xs in reaches + [track["xs"] for track in chosen]:
+            cost += np.maximum(0, min(xs) - grid) + np.maximum(0, grid - max(xs))
+        x = float(grid[int(np.argmin(np.where(free, cost, np.inf)))])
+        return net, x, width, set(channels_of_net), chosen, low, high
+
+    def _stack(self, spans):
+        """Pack each shelf's channels and stack shelves and subcells from the bottom."""
+        top = 0.0
+        for element in self.elements:
+            gap = SHELF_GAP if element is not self.elements[0] else 0.0
+            first = element["down"] if element["kind"] == "shelf" else element["channel"]
+            jogs = {net: (min(xs) - TRACK_END, max(xs) + TRACK_END)
+                    for (channel, net), xs in spans.items() if channel == first - 0.5}
+            if jogs:
+                # Two trunks of a net meet on a track of their own between two elements
+                found = channels.pack(jogs, [], top + gap, True, _width, TRACK_SPACE, 0.0)
+                for net, (y, width) in found.items():
+                    self.tracks.append({"net": net, "channel": first - 0.5, "y": y, "width": width,
+                                        "xs": spans[(first - 0.5, net)]})
+                top = max(y + width / 2 for y, width in found.values())
+            if element["kind"] == "block":
+                abstract = element["abstract"]
+                dy = top + gap - abstract["bbox"][1]
+                dx = element["dx"]
+                self.offsets[element["name"]] = (dx, dy)
+                self.instances.append({"cell": abstract["cell"], "name": element["name"], "x": dx, "y": dy})
+                for track in self.tracks:
+                    if track.get("element") is element:
+                        track["y"] += dy
+                element["box"] = tuple(v + (dx, dy)[k % 2] for k, v in enumerate(abstract["bbox"]))
+                top = element["box"][3]
+                continue
+            extents = element["extents"]
+            found = {}
+            for side in ("down", "up"):
+                channel = element[side]
+                reach = {net: (min(xs) - TRACK_END, max(xs) + TRACK_END)
+                         for (number, net), xs in spans.items() if number == channel}
+                if side == "down":
+                    found[side] = channels.pack(reach, [(x1, x2, y1) for x1, y1, x2, _ in extents], -CHANNEL_GAP,
+                                                False, _width, TRACK_SPACE, CHANNEL_GAP)
+                else:
+                    found[side] = channels.pack(reach, [(x1, x2, y2) for x1, _, x2, y2 in extents], CHANNEL_GAP,
+                                                True, _width, TRACK_SPACE, CHANNEL_GAP)
+            lowest = min([0.0] + [y - width / 2 for y, width in found["down"].values()])
+            highest = max([box[3] for box in extents] + [y + width / 2 for y, width in found["up"].values()])
+            dy = top + gap - lowest
+            self._shift(element, dy)
+            for side in ("down", "up"):
+                for net, (y, width) in found[side].items():
+                    self.tracks.append({"net": net, "channel": element[side], "y": y + dy, "width": width,
+                                        "xs": spans[(element[side], net)]})
+            element["box"] = (element["left"], lowest + dy, element["right"], highest + dy)
+            top = highest + dy
+
+    def _shift(self, element, dy):
+        (boxes, placed, turned), (boxes_end, placed_end, turned_end) = element["from"], element["to"]
+        self.paint.boxes[boxes:boxes_end] = [(layer, x1, y1 + dy, x2, y2 + dy)
+                                             for layer, x1, y1, x2, y2 in self.paint.boxes[boxes:boxes_end]]
+        for entry in self.placed[placed:placed_end]:
+            x, y = (float(word[:-2]) for word in entry["box"].split())
+            entry["box"] = f"{_um(x)} {_um(y + dy)}"
+        for entry in self.turned[turned:turned_end]:
+            entry["y"] += dy
+        element["attach"] = [(net, x, y + dy, channel) for net, x, y, channel in element["attach"]]
+        element["keepouts"] = [(x1, y1 + dy, x2, y2 + dy) for x1, y1, x2, y2 in element["keepouts"]]
+
+    def _straps(self):
+        tracks = {(track["net"], track["channel"]): track for track in self.tracks if not track.get("given")}
+        for element in self.elements:
+            for net, x, y, channel in element.get("attach", []):
+                track = tracks[(net, channel)]
+                sign = 1 if track["y"] > y else -1
+                self.paint.rect("metal2", x - STRAP / 2, y - sign * VIA_EXTEND, x + STRAP / 2,
+                                track["y"] + sign * VIA_EXTEND)
+                self.paint.square("via2", x, track["y"], VIA)
+        for track in self.tracks:
+            left, right = _extent(track)
+            half = track["width"] / 2
+            self.paint.rect("metal3", left, track["y"] - half, right, track["y"] + half)
+            track["left"], track["right"] = left, right
+
+    def _draw_trunks(self, ring):
+        for net, x, width, low, high in self.trunks:
+            ys = [track["y"] for track in self.tracks if track["net"] == net and low <= track["channel"] <= high]
+            bottom, top = (ring[1], ring[3]) if low < 0 else (min(ys), max(ys))
+            self.paint.rect("metal4", x - width / 2, bottom - VIA_EXTEND, x + width / 2, top + VIA_EXTEND)
+            for y in ys:
+                self.paint.square("via3", x, y, VIA)
 
     def _ring(self, ring, net):
         x1, y1, x2, y2 = ring
@@ -338,7 +492,7 @@ class Plan:
                 self.paint.rect("psubdiffcont", centre - cut, side[1] + half - cut, centre + cut, side[3] - half + cut)
             else:
                 self.paint.rect("psubdiffcont", side[0] + half - cut, centre - cut, side[2] - half + cut, centre + cut)
-        x = self.trunks[net][0]
+        x = next(trunk[1] for trunk in self.trunks if trunk[0] == net)
         for y in (y1, y2):
             for via, metal in (("via3", "metal3"), ("via2", "metal2"), ("via1", None)):
                 if metal:
@@ -356,18 +510,26 @@ class Plan:
 
     # OUTPUT
     def bbox(self):
-        boxes = [box for box in self.blocks] + [box[1:] for box in self.paint.boxes]
+        boxes = [element["box"] for element in self.elements] + [box[1:] for box in self.paint.boxes]
         return (min(box[0] for box in boxes), min(box[1] for box in boxes),
                 max(box[2] for box in boxes), max(box[3] for box in boxes))
 
     def abstract(self):
-        keepouts = self.keepouts + [box for box in self.paint.on("metal4", "via3", "via4", "metal5", "metal6")]
+        keepouts = [box for element in self.elements for box in element.get("keepouts", [])]
+        metal3 = self.paint.on("metal3")
+        for element in self.elements:
+            if element["kind"] == "block":
+                dx, dy = self.offsets[element["name"]]
+                keepouts += [(x1 + dx, y1 + dy, x2 + dx, y2 + dy) for x1, y1, x2, y2 in element["abstract"]["keepouts"]]
+                metal3 += [(x1 + dx, y1 + dy, x2 + dx, y2 + dy) for x1, y1, x2, y2 in element["abstract"]["metal3"]]
+        keepouts += self.paint.on("metal4", "via3", "via4", "metal5", "metal6")
         tracks = [{"net": track["net"], "y": track["y"], "width": track["width"], "left": track["left"],
                    "right": track["right"]} for track in self.tracks if not track.get("given")]
         pins = {}
         for track in sorted(tracks, key=lambda item: item["y"]):
             pins.setdefault(track["net"], ("metal3", track["left"] + 0.15, track["y"]))
-        return {"cell": self.cell, "bbox": self.bbox(), "tracks": tracks, "pins": pins, "keepouts": keepouts}
+        return {"cell": self.cell, "bbox": self.bbox(), "tracks": tracks, "pins": pins, "keepouts": keepouts,
+                "metal3": metal3}
 
 
 # ENTRY

@@ -39,20 +39,20 @@ def plan(cell, subcells, abstracts, shapes):
     layout = shelves.Plan(CELL, cell["ports"])
 
     # SUBCELLS
-    placed = {}
+    connected = {}
     for device in order:
-        abstract = abstracts[device["model"]]
         connections = dict(zip(subcells[device["model"]]["ports"], device["nodes"]))
-        dx, dy = layout.block(abstract, device["name"], connections)
-        placed[device["name"]] = (abstract, connections, dx, dy)
+        layout.block(abstracts[device["model"]], device["name"], connections)
+        connected[device["name"]] = (abstracts[device["model"]], connections)
 
     # FILTER AND DECOUPLING
     own = [device for device in cell["devices"] if device["name"] not in instances]
-    width = max(block[2] - block[0] for block in layout.blocks)
+    width = max(abstract["bbox"][2] - abstract["bbox"][0] for abstract in abstracts.values())
     items = [shelves.Item(device, shapes[device["name"]]) for device in own]
     for row in _rows(items, width):
         layout.shelf([[item] for item in row])
     layout.wire(label=False)
+    placed = {name: (abstract, connections, *layout.offsets[name]) for name, (abstract, connections) in connected.items()}
 
     # LABELS
     # Ports and probed nets sit on the subcells' own pins, so a port's resistance is the subcell's own
