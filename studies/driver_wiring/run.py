@@ -1,0 +1,198 @@
+#!/usr/bin/env python3
+
+import argparse
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+STUDY = Path(__file__).resolve().parent
+ROOT = STUDY.parents[1]
+sys.path.insert(0, str(ROOT))
+
+from pasizer import bench, extracted, ngspice  # noqa: E402
+from pasizer import design as design_file  # noqa: E402
+from pasizer.ngspice import SimulationError  # noqa: E402
+from pasizer.spice import environment as jinja_environment  # noqa: E402
+
+BUILD = ROOT / "build" / "studies" / "driver_wiring"
+RESULTS = STUDY / "results.md"
+COMMAND = "python3 studies/driver_wiring/run.py"
+
+# CONDITIONS
+CONDITIONS = (("tt", 27), ("ss", 0), ("ff", 85))
+VDDL = 1.12  # V, about the loaded VDDL of the loop study
+LOAD_OHM = 300  # drain to VDD, near the match's real part
+CONTROL = [round(0.60 + 0.05 * step, 2) for step in range(11)]  # V
+LEVEL = 0.6  # V, duty at VDD/2
+STEP = 2e-12
+START, STOP = 8e-9, 12e-9
+
+# WIRING
+FRONT_END = ("NANDO", "NS", "RS", "PG", "D1", "D2", "D3", "D4", "G1")
+SCALED = 0.25  # of the wire capacitance of the front-end nets, in the third set of runs
+UNITS = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+CAPACITOR_LINE = re.compile(r"^(C\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.IGNORECASE)
+VALUE = re.compile(r"^([0-9.]+(?:[eE][+-]?[0-9]+)?)([afpnum]?)F?$", re.IGNORECASE)
+
+
+# EXTRACTED NETLIST
+def farads(text):
+    match = VALUE.match(text)
+    if not match:
+        raise SimulationError(f"capacitance '{text}' is not understood")
+    return float(match.group(1)) * UNITS[match.group(2).lower()]
+
+
+def base(node):
+    """The net of an rc piece such as d1__a_6816_346t0."""
+    return node.split("__")[0].lower()
+
+
+def wire_capacitance(netlist, nets):
+    """Wiring capacitance of each net in an extracted netlist: every C line that touches one of its pieces."""
+    totals = {net.lower(): 0.0 for net in nets}
+    seen = False
+    for line in netlist.splitlines():
+        if not line[:1].upper() == "C":
+            continue
+        match = CAPACITOR_LINE.match(line.strip())
+        if not match:
+            raise SimulationError(f"capacitor line not understood: {line}")
+        seen = True
+        value = farads(match.group(4))
+        for node in {base(match.group(2)), base(match.group(3))}:
+            if node in totals:
+                totals[node] += value
+    if not seen:
+        raise SimulationError("the netlist has no wiring capacitance; was it extracted with parasitics?")
+    return totals
+
+
+def scaled(netlist, nets, factor):
+    """The netlist with the wire capacitors on the nets scaled by the factor."""
+    wanted = {net.lower() for net in nets}
+    lines = []
+    for line in netlist.splitlines():
+        match = CAPACITOR_LINE.match(line.strip()) if line[:1].upper() == "C" else None
+        if match and wanted & {base(match.group(2)), base(match.group(3))}:
+            value = farads(match.group(4)) * factor
+            line = f"{match.group(1)} {match.group(2)} {match.group(3)} {value:.6g}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+# RUNS
+def deck(environment, design, corner, temp, vctrl, case):
+    period = 1 / design["freq_hz"]
+    return environment.get_template("chain.sp.j2").render(
+        case=case, **bench.corner_variables(corner, temp), vdd=f"{design['vdd_v']:g}", vddl=f"{VDDL:g}",
+        edge=bench.seconds(bench.RF_EDGE_S), flat=bench.seconds(period / 2 - bench.RF_EDGE_S),
+        period=bench.seconds(period), vctrl=f"{vctrl:g}", load=f"{LOAD_OHM:g}", level=f"{LEVEL:g}",
+        step=bench.seconds(STEP), start=bench.seconds(START), stop=bench.seconds(STOP))
+
+
+def run_point(environment, design, netlist, label, corner, temp, vctrl):
+    case = f"{label}_{corner}_{temp}C_{vctrl:.2f}"
+    log = ngspice.run_deck(BUILD / case, "chain.sp", deck(environment, design, corner, temp, vctrl, case),
+                           {"pa_switch.spice": netlist})
+    found = ngspice.parse_results(log)
+    figures = ngspice.require(found, ["duty", "g1_peak", "d1_peak", "nando_low", "nando_high"])
+    figures["duty"] *= 100
+    return figures
+
+
+def sweep(environment, design, netlists, workers):
+    jobs = [(label, corner, temp, vctrl) for label in netlists for corner, temp in CONDITIONS for vctrl in CONTROL]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        found = pool.map(lambda job: run_point(environment, design, netlists[job[0]], *job), jobs)
+        return dict(zip(jobs, found))
+
+
+# REPORT
+def crossing(points, target):
+    """VCTRL where the duty first reaches the target, linear between sweep points; None if it never does."""
+    for (low, below), (high, above) in zip(points, points[1:]):
+        if below < target <= above:
+            return low + (high - low) * (target - below) / (above - below)
+    return None
+
+
+def report(design, netlists, wiring, results, folder, layout_commit):
+    lines = [
+        "# Driver chain of pa_switch on the schematic and after extraction",
+        "",
+        f"Generated by `{COMMAND} --extracted {extracted_name(folder)} --layout-commit {layout_commit}` with "
+        f"{ngspice.version()}. Edits are overwritten.",
+        "",
+        f"Cells rendered from design/ook_pa.json ({bench.design_version()}); the extracted `pa_switch` is "
+        f"{extracted_name(folder)}/pa_switch.spice, from the layout of commit {layout_commit}, extracted with "
+        "`parasitics = \"rc\"`.",
+        "",
+        f"`pa_switch` runs alone, open loop, with VDD at {design['vdd_v']:g} V, VDDL held at {VDDL:g} V, DATA high, "
+        f"RF_IN a 2.44 GHz square with 50 ps edges and the drain returned to VDD through {LOAD_OHM} ohm. VCTRL is "
+        f"held at each point from {CONTROL[0]:.2f} V to {CONTROL[-1]:.2f} V. The duty is the share of "
+        f"{(STOP - START) * 1e9:g} ns, from {START * 1e9:g} ns on, for which G1 is above {LEVEL:g} V. Three "
+        "netlists run: the schematic, the extracted cell, and the extracted cell with the wire capacitance of "
+        f"the front-end nets scaled to {SCALED:g}, which tells how much of the change the wiring of those nets makes.",
+        "",
+        "## Wiring capacitance of the front-end nets",
+        "",
+        "Every capacitor of the extracted netlist that touches a piece of the net, in fF.",
+        "",
+        "| net | wire capacitance (fF) |",
+        "|---|---|",
+    ]
+    lines += [f"| {net} | {wiring[net.lower()] * 1e15:.1f} |" for net in FRONT_END]
+    lines += ["", "## Duty against VCTRL", ""]
+    for corner, temp in CONDITIONS:
+        lines += [f"### {corner} {temp} C", "",
+                  "| VCTRL (V) | " + " | ".join(f"{label} duty (%) | {label} G1 peak (V)" for label in netlists) + " |",
+                  "|---|" + "---|---|" * len(netlists)]
+        for vctrl in CONTROL:
+            cells = []
+            for label in netlists:
+                figures = results[(label, corner, temp, vctrl)]
+                cells += [f"{figures['duty']:.2f}", f"{figures['g1_peak']:.3f}"]
+            lines.append(f"| {vctrl:.2f} | " + " | ".join(cells) + " |")
+        lines.append("")
+        for label in netlists:
+            points = [(vctrl, results[(label, corner, temp, vctrl)]["duty"]) for vctrl in CONTROL]
+            found = crossing(points, 25.0)
+            if points[0][1] >= 25.0:
+                where = f"{CONTROL[0]:.2f} V or lower, already {points[0][1]:.2f}% there"
+            elif found is None:
+                where = f"not reached up to {CONTROL[-1]:.2f} V"
+            else:
+                where = f"{found:.3f} V"
+            lines.append(f"- {label}: 25% at VCTRL {where}.")
+        lines.append("")
+    return "\n".join(lines)
+
+
+def extracted_name(folder):
+    path = Path(folder).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="the driver chain of pa_switch, schematic against extracted")
+    parser.add_argument("--extracted", type=Path, default=extracted.EXTRACTED, help="folder of signoff extract")
+    parser.add_argument("--layout-commit", required=True, help="commit of the layout that was extracted")
+    parser.add_argument("--workers", type=int, default=2)
+    args = parser.parse_args(argv)
+
+    design = design_file.load()
+    schematic = bench.cell_files(design)["pa_switch.spice"]
+    drawn = extracted.cell_files(args.extracted)["pa_switch.spice"]
+    wiring = wire_capacitance(drawn, FRONT_END)
+    netlists = {"schematic": schematic, "extracted": drawn,
+                f"extracted, front-end wiring x{SCALED:g}": scaled(drawn, FRONT_END, SCALED)}
+    environment = jinja_environment(STUDY)
+    results = sweep(environment, design, netlists, args.workers)
+    RESULTS.write_text(report(design, netlists, wiring, results, args.extracted, args.layout_commit) + "\n")
+    print(f"wrote {RESULTS}")
+
+
+if __name__ == "__main__":
+    main()

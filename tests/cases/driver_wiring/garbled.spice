@@ -1,0 +1,4 @@
+* garbled
+.subckt pa_switch A
+C0 d1 VSS lots
+.ends
