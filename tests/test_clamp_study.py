@@ -1,10 +1,11 @@
 import importlib.util
 import shutil
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from pasizer import bench, ngspice, pulses
+from pasizer import PasizerError, bench, ngspice, pulses
 from pasizer import design as design_file
 from pasizer import devices as device_list
 from pasizer.spice import environment
@@ -245,3 +246,142 @@ def test_deck_vds_against_the_node_waveforms(tmp_path, monkeypatch):
         assert figures[f"vds_run{index}"] == pytest.approx(max(vds), abs=1e-4)
         assert figures[f"vds_late{index}"] == pytest.approx(max(late), abs=1e-4)
     assert figures[f"vds_run{devices.index(chosen['xblock.xpa.xm2'])}"] > 0.5
+
+
+# EXTRACTED CELLS
+EXTRACTED = Path(__file__).resolve().parent / "cases" / "extracted" / "extracted_84ff154"
+
+
+def test_extracted_case_takes_the_extracted_cells(tmp_path, monkeypatch):
+    from pasizer import extracted_runs
+
+    runs = []
+
+    def run_deck(folder, name, deck, files=None):
+        runs.append((Path(folder), deck, files))
+        raise RuntimeError("captured")
+
+    monkeypatch.setattr(ngspice, "run_deck", run_deck)
+    design = design_file.load()
+    files = bench.cell_files(design)
+    devices = device_list.mos_devices(files, "xblock", run.BLOCK_NETS)
+    layout = extracted_runs.load(EXTRACTED)
+    with pytest.raises(RuntimeError, match="captured"):
+        run.run_case(environment(run.STUDY), design, layout, devices, ("tt", 27), "control_high", False,
+                     build=tmp_path)
+    folder, deck, used = runs[0]
+    assert folder == tmp_path / "tt_27C_control_high"
+    assert used == {name: (EXTRACTED / name).read_text() for name in ("pa_switch.spice", "duty_loop.spice",
+                                                                       "ook_pa.spice")}
+    assert deck.splitlines()[1] == ".options klu"
+    assert "v(xblock.x6.1)=1.2" in deck and "abs(v(pa_out)-v(xblock.xpa_x))" in deck
+    assert "xblock.xloop." not in deck and "xblock.xpa." not in deck
+
+
+def test_extracted_case_without_an_earlier_run_fails_when_read_only(tmp_path):
+    from pasizer import extracted_runs
+
+    design = design_file.load()
+    devices = device_list.mos_devices(bench.cell_files(design), "xblock", run.BLOCK_NETS)
+    with pytest.raises(run.SimulationError, match="no earlier run"):
+        run.run_case(environment(run.STUDY), design, extracted_runs.load(EXTRACTED), devices, ("tt", 27), "zero",
+                     False, read_only=True, build=tmp_path)
+
+
+@pytest.mark.parametrize("garble, message", [(False, "pa_switch.spice is missing"), (True, "line 3 is not understood")])
+def test_missing_or_garbled_extracted_netlist_fails(tmp_path, garble, message):
+    folder = tmp_path / "extracted_84ff154"
+    shutil.copytree(EXTRACTED, folder)
+    if garble:
+        text = (folder / "pa_switch.spice").read_text().splitlines()
+        text[2] = "X0 cs"
+        (folder / "pa_switch.spice").write_text("\n".join(text) + "\n")
+    else:
+        (folder / "pa_switch.spice").unlink()
+    with pytest.raises(PasizerError, match=message):
+        run.main(["--extracted", str(folder)])
+
+
+def test_run_whose_g1_stops_pulsing(folder):
+    time, values = pulses.read_waveform(folder / "g1.txt")
+    cut = next(k for k, t in enumerate(time) if t > 500e-9)
+    write_wave(folder / "g1.txt", time[:cut] + [1.5e-6], values[:cut] + [0.0])
+    with pytest.raises(run.SimulationError, match="G1 stops pulsing"):
+        run.read_startup(folder, DEVICES)
+    read = run.read_startup(folder, DEVICES, pulsing=False)
+    assert (read.settled, read.drift, read.settle, read.late_peak.width) == (None, None, None, pytest.approx(40.0))
+    assert read.ends["vctrl"] == pytest.approx(0.81)
+    assert run.judge(read)["settled"] is False
+
+
+def _startups(**changes):
+    by_device = tuple((1.0, 1.0) for _ in DEVICES)
+    base = dict(peak=run.Pulse(1e-9, 30.0), late_peak=run.Pulse(20e-9, 28.0), over=(0, None, None), settled=24.3,
+                drift=0.0, settle=400e-9, vds=1.2, device="x1.xma", late_vds=1.1, late_device="x1.xmb", ends=ENDS,
+                by_device=by_device)
+    return {name: run.Startup(**dict(base, **changes)) for name in ("tt_27C_zero", "tt_27C_filter_high",
+                                                                    "tt_27C_control_high")}
+
+
+@pytest.mark.parametrize("changes, label, ok", [
+    ({"peak": run.Pulse(1e-9, 34.99)}, "largest duty (%)", True),
+    ({"peak": run.Pulse(1e-9, 35.01)}, "largest duty (%)", False),
+    ({"peak": None}, "largest duty (%)", False),
+    ({"late_peak": run.Pulse(20e-9, 35.01)}, "largest duty from 10 ns (%)", False),
+    ({"drift": -0.02}, "drift (points)", True),
+    ({"drift": 0.021}, "drift (points)", False),
+    ({"settle": None}, "settling time (ns)", False),
+    ({"vds": 1.499}, "largest \\|Vds\\| (V)", True),
+    ({"vds": 1.501}, "largest \\|Vds\\| (V)", False),
+    ({"late_vds": 1.501}, "largest \\|Vds\\| from 100 ns (V)", False),
+])
+def test_extracted_rules_just_past_each_limit(changes, label, ok):
+    figures = run.extracted_figures(_startups(), _startups(**changes), DEVICES)
+    verdicts = {figure.name: figure.extracted_ok for figure in figures}
+    assert all(verdicts[f"{name}: {label}"] is ok for name in _startups())
+
+
+@pytest.mark.parametrize("first, second", [(1.52, 1.31), (1.31, 1.52)])
+def test_worst_device_over_the_runs_in_both_orders(first, second):
+    runs = _startups()
+    runs["tt_27C_zero"] = replace(runs["tt_27C_zero"], by_device=((first, 1.0), (1.0, 1.0)))
+    runs["tt_27C_control_high"] = replace(runs["tt_27C_control_high"], by_device=((second, 1.0), (1.0, 1.0)))
+    expected = "tt_27C_zero" if first > second else "tt_27C_control_high"
+    assert run.worst_device(runs, 0) == (1.52, expected)
+    figures = run.extracted_figures(_startups(), runs, DEVICES)
+    row = [figure for figure in figures if figure.name.startswith("\\|Vds\\| of x1.xma")]
+    assert [(figure.schematic, figure.extracted, figure.extracted_ok) for figure in row] == [
+        ("1.000 (tt_27C_zero)", f"1.520 ({expected})", False)]
+
+
+def test_extracted_md_lists_a_miss_with_both_values(tmp_path):
+    from pasizer import extracted_runs
+
+    figures = run.extracted_figures(_startups(vds=1.45), _startups(vds=1.53), DEVICES)
+    path = tmp_path / "extracted.md"
+    run.write_extracted(figures, DEVICES, extracted_runs.load(EXTRACTED), "ngspice-45",
+                        "python3 studies/clamp/run.py --extracted x", "c4e1b8c", path=path)
+    lines = path.read_text().splitlines()
+    assert lines[0] == "# Duty clamp on the extracted cells"
+    assert lines[2].startswith("Generated by `python3 studies/clamp/run.py --extracted x` with ngspice-45, on the "
+                               "extracted netlists in tests/cases/extracted/extracted_84ff154 "
+                               "(layout of commit 84ff154)")
+    assert "Edits are overwritten." in lines[2]
+    assert ("- tt_27C_zero: largest \\|Vds\\| (V): 1.530 (x1.xma) extracted against 1.450 (x1.xma) on the schematic, "
+            "limit at most 1.5.") in lines
+
+
+def test_cells_the_design_moved_on_from_are_named():
+    assert run.drawn_from([]) == ""
+    assert run.drawn_from(["pa_switch.spice"]).startswith("The design has moved on since: it now renders "
+                                                          "pa_switch.spice otherwise")
+
+
+def test_numpy_figure_past_its_limit_is_listed_as_a_miss():
+    from pasizer import extracted_runs
+
+    import numpy as np
+
+    figure = run.compared("largest duty (%)", "at most 35", lambda value: value <= 35, ".2f",
+                          [np.float64(34.9), np.float64(35.1)])
+    assert extracted_runs.misses([figure]) == [figure]

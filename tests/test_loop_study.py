@@ -268,3 +268,234 @@ def test_pulse_while_the_supplies_come_up_is_given_apart():
     values = [1.2, 1.2, 0.0, 0.0]
     assert loop_study.start_pulse(time, values) == pytest.approx(2e-9, rel=1e-3)
     assert loop_study.largest_pulse(time, values) == 0.0
+
+
+# LOOP OPENED AT THE VCTRL PORT
+def _loop(frequency):
+    return 80 / (1 + 1j * frequency / 70e3) / (1 + 1j * frequency / 30e6)
+
+
+def _port_file(path, loop=_loop, drive_scale=1.0, drift=0.02):
+    """Both VCTRLs of a port run around a known loop, with a quadratic drift and an RF ripple on the return."""
+    time = np.linspace(0, loop_study.PORT_LEAD + loop_study.PORT_WINDOW, 220001)
+    drive = 0.76 + 0 * time
+    back = 0.76 + drift * (time / 1e-6) ** 2 + 1e-3 * np.sin(2 * math.pi * 2.44e9 * time)
+    for tone in loop_study.port_tones():
+        frequency, phase = float(tone["frequency"]), math.radians(float(tone["phase"]))
+        drive += drive_scale * loop_study.PORT_AMPLITUDE * np.sin(2 * math.pi * frequency * time + phase)
+        gain = -loop(frequency)
+        back += abs(gain) * loop_study.PORT_AMPLITUDE * np.sin(2 * math.pi * frequency * time + phase + np.angle(gain))
+    np.savetxt(path, np.column_stack([time, drive, back]))
+    return path
+
+
+def test_port_tones_of_a_known_loop(tmp_path):
+    frequency, loop, drift = loop_study.read_port(_port_file(tmp_path / "port.txt"))
+    assert np.abs(loop) == pytest.approx(np.abs(_loop(frequency)), rel=1e-3)
+    assert np.angle(loop) == pytest.approx(np.angle(_loop(frequency)), abs=1e-3)
+    # The drift is 0.02 (t / 1 us)^2 V; over the window from 100 ns to 1.1 us it spans 0.0242 - 0.0002 V
+    assert drift == pytest.approx(0.024, abs=1e-3)
+
+
+def test_port_crossover_against_the_one_of_a_fine_sweep(tmp_path):
+    figures = loop_study.port_figures(*loop_study.read_port(_port_file(tmp_path / "port.txt")))
+    fine = np.logspace(5, 8, 3000)
+    frequency_c, margin = loop_study.crossover(fine, _loop(fine))
+    assert figures["crossover_hz"] == pytest.approx(frequency_c, rel=0.01)
+    assert figures["margin_deg"] == pytest.approx(margin, abs=0.3)
+
+
+def test_port_drive_without_its_tones_fails(tmp_path):
+    with pytest.raises(PasizerError, match="does not carry the tone"):
+        loop_study.read_port(_port_file(tmp_path / "port.txt", drive_scale=1.02))
+
+
+def test_port_drift_just_past_the_limit_fails():
+    frequency = np.array(loop_study.PORT_TONES)
+    loop_study.port_figures(frequency, _loop(frequency), 0.049)
+    with pytest.raises(PasizerError, match="drifted 51 mV"):
+        loop_study.port_figures(frequency, _loop(frequency), 0.051)
+
+
+def test_missing_or_garbled_port_waveform_fails(tmp_path):
+    with pytest.raises(PasizerError, match="missing"):
+        loop_study.read_port(tmp_path / "port.txt")
+    path = tmp_path / "port.txt"
+    path.write_text("0 0.76 0.76\n1e-9 0.76 nan?\n2e-9 0.76 0.76\n")
+    with pytest.raises(PasizerError, match="line 2"):
+        loop_study.read_port(path)
+
+
+# EXTRACTED CELLS
+EXTRACTED = ROOT / "tests" / "cases" / "extracted" / "extracted_84ff154"
+
+
+class Captured(Exception):
+    pass
+
+
+def _capture(monkeypatch):
+    runs = []
+
+    def run_deck(folder, name, deck, files=None):
+        runs.append((Path(folder), deck, files))
+        raise Captured
+
+    monkeypatch.setattr(ngspice, "run_deck", run_deck)
+    return runs
+
+
+def test_extracted_powerup_takes_the_extracted_cells(tmp_path, monkeypatch):
+    from pasizer import extracted_runs
+    from pasizer.spice import environment
+
+    runs = _capture(monkeypatch)
+    layout = extracted_runs.load(EXTRACTED)
+    with pytest.raises(Captured):
+        loop_study.run_powerup(environment(loop_study.STUDY), design.load(), ("tt", 27), "rails", False, layout,
+                               tmp_path)
+    folder, deck, files = runs[0]
+    assert folder == tmp_path / "powerup" / "tt_27C_rails"
+    assert set(files) == {"pa_switch.spice", "duty_loop.spice", "ook_pa.spice", "board.sp"}
+    assert all(files[name] == (EXTRACTED / name).read_text() for name in layout.files)
+    assert deck.splitlines()[1] == ".options klu"
+    assert "v(xblock.xloop_f)=0" in deck and "v(xblock.x1.1)=0" in deck and "xblock.xloop." not in deck
+
+
+def test_extracted_port_takes_the_two_extracted_blocks(tmp_path, monkeypatch):
+    from pasizer import extracted_runs
+    from pasizer.spice import environment
+
+    runs = _capture(monkeypatch)
+    with pytest.raises(Captured):
+        loop_study.run_port(environment(loop_study.STUDY), design.load(), ("tt", 27), _powerup(),
+                            extracted_runs.load(EXTRACTED), tmp_path)
+    folder, deck, files = runs[0]
+    assert folder == tmp_path / "port" / "tt_27C"
+    assert files == {name: (EXTRACTED / name).read_text() for name in ("pa_switch.spice", "duty_loop.spice")}
+    assert "XLOOP vddl 0 g1 data vloop duty_loop" in deck and "v(xloop.f)=0.288" in deck
+
+
+def test_port_run_whose_log_lacks_its_figure_fails(tmp_path, monkeypatch):
+    from pasizer import extracted_runs
+    from pasizer.spice import environment
+
+    monkeypatch.setattr(ngspice, "run_deck", lambda folder, name, deck, files=None: "run stopped\n")
+    with pytest.raises(PasizerError, match="points"):
+        loop_study.run_port(environment(loop_study.STUDY), design.load(), ("tt", 27), _powerup(),
+                            extracted_runs.load(EXTRACTED), tmp_path)
+
+
+@pytest.mark.parametrize("drop, message", [("ook_pa.spice", "ook_pa.spice is missing"),
+                                           (None, "line 3 is not understood")])
+def test_missing_or_garbled_extracted_netlist_fails(tmp_path, drop, message):
+    folder = tmp_path / "extracted_84ff154"
+    shutil.copytree(EXTRACTED, folder)
+    if drop:
+        (folder / drop).unlink()
+    else:
+        (folder / "duty_loop.spice").write_text(
+            "* duty_loop\n.subckt duty_loop VDDL VSS G1 DATA VCTRL\nX0 f\n.ends duty_loop\n")
+    with pytest.raises(PasizerError, match=message):
+        loop_study.main(["--extracted", str(folder)])
+
+
+def _side(powerup=None, margin=56.0, control=1.6):
+    powerup = powerup or _powerup(24.3, 24.3, 410e-9)
+    frequency = np.array(loop_study.PORT_TONES)
+    port = {"crossover_hz": 5.75e6, "margin_deg": margin, "drift": 0.004, "frequency": frequency,
+            "loop": _loop(frequency)}
+    return {"powerups": {start: powerup for start in loop_study.STARTS}, "control": control, "port": port,
+            "missing": [], "ac": {"crossover_hz": 5.7e6, "margin_deg": 57.0}}
+
+
+def _verdicts(extracted):
+    figures = loop_study.extracted_figures(_side(), extracted)
+    return {figure.name: figure.extracted_ok for figure in figures}
+
+
+@pytest.mark.parametrize("powerup, name, ok", [
+    (_powerup(24.0, 24.0), "lock error (points)", True),
+    (_powerup(23.99, 23.99), "lock error (points)", False),
+    (_powerup(25.0, 24.81), "last block less the one before (points)", True),
+    (_powerup(25.0, 24.79), "last block less the one before (points)", False),
+    (_powerup(settle_s=1e-6), "settling (ns)", True),
+    (_powerup(settle_s=1.001e-6), "settling (ns)", False),
+])
+def test_extracted_rules_just_past_each_limit(powerup, name, ok):
+    verdicts = _verdicts(_side(powerup))
+    assert all(verdicts[f"{start}: {name}"] is ok for start in ("from the rails", "filter high", "vctrl high"))
+
+
+@pytest.mark.parametrize("largest, ok", [(35.0, True), (35.01, False)])
+def test_extracted_clamp_rule_just_past_the_limit(largest, ok):
+    powerup = loop_study.Powerup(25.0, 25.0, 5e-7, 1.15, 0.2875, 0.288, 0.75, (), largest=largest)
+    assert _verdicts(_side(powerup))["from the rails: largest duty (%)"] is ok
+
+
+@pytest.mark.parametrize("margin, ok", [(45.0, True), (44.9, False), (None, False)])
+def test_extracted_margin_just_past_the_limit(margin, ok):
+    assert _verdicts(_side(margin=margin))["phase margin, loop opened at the VCTRL port (deg)"] is ok
+
+
+def test_extracted_md_lists_a_miss_with_both_values(tmp_path):
+    from pasizer import extracted_runs
+
+    schematic, extracted = _side(), _side(margin=44.2)
+    figures = loop_study.extracted_figures(schematic, extracted)
+    path = tmp_path / "extracted.md"
+    command = "python3 studies/loop/run.py --extracted x"
+    loop_study.write_extracted({"schematic": schematic, "extracted": extracted}, figures,
+                               extracted_runs.load(EXTRACTED), "ngspice-45", command, "c4e1b8c", path=path)
+    text = path.read_text()
+    assert text.startswith("# Loop on the extracted cells\n\nGenerated by `python3 studies/loop/run.py --extracted x` "
+                           "with ngspice-45, on the extracted netlists in tests/cases/extracted/extracted_84ff154 "
+                           "(layout of commit 84ff154)")
+    assert "Edits are overwritten." in text.splitlines()[2]
+    assert ("- phase margin, loop opened at the VCTRL port (deg): 44.2 extracted against 56.0 on the schematic, "
+            "limit at least 45.") in text
+    assert "| 5 | " in text
+    assert "gives 5.70 MHz and 57.0 degrees on these cells and KLU, and the port run 5.75 MHz and 56.0 degrees" in text
+
+
+def test_loop_that_does_not_lock_gives_no_control_gain_or_margin(monkeypatch):
+    from concurrent.futures import ThreadPoolExecutor
+
+    stuck = _powerup(0.0, 0.0, 8e-9)
+    frequency = np.array(loop_study.PORT_TONES)
+    monkeypatch.setattr(loop_study, "run_powerup", lambda *arguments: stuck)
+    monkeypatch.setattr(loop_study, "run_control", lambda *arguments: 0.0)
+    monkeypatch.setattr(loop_study, "run_port", lambda *arguments: (frequency, 1e-3 * _loop(frequency), 0.001))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        found = loop_study.run_extracted(pool, None, None, {"extracted": (None, None)}, False)
+    side = found["extracted"]
+    assert side["control"] is None and side["port"]["margin_deg"] is None
+    assert side["missing"] == ["control gain: duty does not rise with VCTRL: 0.00% to 0.00%"]
+    verdicts = {figure.name: (figure.extracted, figure.extracted_ok)
+                for figure in loop_study.extracted_figures(_side(), side)}
+    assert verdicts["control gain (points per 10 mV)"] == ("-", None)
+    assert verdicts["phase margin, loop opened at the VCTRL port (deg)"] == ("-", False)
+    assert verdicts["from the rails: lock error (points)"] == ("-25.00", False)
+
+
+def test_port_run_that_drifts_gives_no_margin(monkeypatch):
+    from concurrent.futures import ThreadPoolExecutor
+
+    frequency = np.array(loop_study.PORT_TONES)
+    monkeypatch.setattr(loop_study, "run_powerup", lambda *arguments: _powerup())
+    monkeypatch.setattr(loop_study, "run_control", lambda *arguments: 24.0 if arguments[3] < 0.75 else 25.6)
+    monkeypatch.setattr(loop_study, "run_port", lambda *arguments: (frequency, _loop(frequency), 0.08))
+    monkeypatch.setattr(loop_study, "run_gain", lambda *arguments: _gain())
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        side = loop_study.run_extracted(pool, None, None, {"schematic": (None, None)}, False)["schematic"]
+    assert side["control"] == pytest.approx(1.6 / 100 / 0.01)
+    assert side["port"]["margin_deg"] is None and side["missing"][0].startswith("loop opened at the VCTRL port")
+
+
+def test_numpy_figure_past_its_limit_is_listed_as_a_miss():
+    from pasizer import extracted_runs
+
+    figure = loop_study.compared("largest duty (%)", "at most 35", lambda value: value <= 35, ".1f",
+                                 [np.float64(28.4), np.float64(35.1)])
+    assert (figure.schematic_ok, figure.extracted_ok) == (True, False)
+    assert extracted_runs.misses([figure]) == [figure]

@@ -1,3 +1,4 @@
+import argparse
 import importlib.util
 from pathlib import Path
 
@@ -7,6 +8,7 @@ from pasizer import design as design_file
 from pasizer import spice
 
 RUNNER = Path(__file__).resolve().parents[1] / "studies" / "reference_tap" / "run.py"
+EXTRACTED = Path(__file__).resolve().parent / "cases" / "extracted_runs" / "extracted_84ff154"
 spec = importlib.util.spec_from_file_location("reference_tap_run", RUNNER)
 run = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(run)
@@ -115,13 +117,13 @@ def test_hand_resistance_of_equal_resistors():
 
 
 # RENDERING
-def test_probe_placed_on_the_tap():
-    netlist = run.probed(run.loop_netlist(design_file.load(), 3), "n2")
-    lines = netlist.splitlines()
-    assert lines[-2] == "IPROBE VSS N2 DC 0 AC 1" and lines[-1] == ".ends"
-    assert "XMR3 VSS VSS N2 N2" in netlist and "XMTA TM N2 TT TT" in netlist
-    with pytest.raises(run.PasizerError, match="found 0"):
-        run.probed("* no subcircuit\n", "n3")
+def test_probe_sits_on_the_tap_in_the_deck():
+    environment = spice.environment(RUNNER.parent)
+    deck = environment.get_template("tap.sp.j2").render(**run.deck_variables("case", "tt", 27, 1.1, 3, 3))
+    assert "IPROBE 0 xloop.n2 DC 0 AC 1" in deck.splitlines()
+    assert "alter @iprobe[dc]=$probe_value" in deck and "alter @iprobe[dc]=-$probe_value" in deck
+    moved, _ = run.extracted_runs.prepare(deck, run.extracted_runs.load(EXTRACTED), run.INSTANCES)
+    assert "IPROBE 0 xloop.n2 DC 0 AC 1" in moved.splitlines() and "let n2 = v(xloop.n2)" in moved
 
 
 # SECOND SIMULATION: EQUAL RESISTORS THROUGH THE SAME DECK AND CODE
@@ -136,3 +138,68 @@ def test_ideal_ladders_read_their_hand_values(tmp_path):
     assert checks[3].tap == pytest.approx(1 / 3, abs=1e-6)
     assert checks[3].top == pytest.approx(2 / 3, abs=1e-6)
     assert checks[3].clamp == pytest.approx(1 / 3, abs=1e-6)
+
+
+# EXTRACTED CELLS
+def figure(figures, name):
+    [found] = [item for item in figures if item.name == name]
+    return found
+
+
+def test_extracted_option_compares_the_committed_duty_loop_with_the_folder():
+    count, clamp_count, netlists = run.comparison(design_file.load(), run.extracted_runs.load(EXTRACTED))
+    assert (count, clamp_count) == (4, 3)
+    assert netlists["schematic"]["duty_loop.spice"] == (run.ROOT / "cells" / "duty_loop.spice").read_text()
+    assert netlists["extracted"]["duty_loop.spice"] == (EXTRACTED / "duty_loop.spice").read_text()
+    assert netlists["extracted"].commit == "84ff154"
+
+
+def test_extracted_figures_at_both_supplies():
+    figures = run.extracted_figures({1.1: tap(), 1.2: tap(vddl=1.2)}, {1.1: tap(), 1.2: tap(vddl=1.2)},
+                                    design_file.load()["loop"])
+    names = [item.name for item in figures]
+    assert names[0] == "1.1 V: N1/VDDL" and "1.2 V: DC step (kohm)" in names
+    assert len(names) == 2 * len(set(name.split(": ")[1] for name in names))
+    assert figure(figures, "1.2 V: output resistance (kohm)").extracted == "300.0"
+
+
+@pytest.mark.parametrize("ratio, ok", [(0.2549, True), (0.2551, False), (0.2451, True), (0.2449, False)])
+def test_extracted_tap_just_past_the_tolerance(ratio, ok):
+    figures = run.extracted_figures({1.1: tap(), 1.2: tap()}, {1.1: tap(), 1.2: tap(ratio)},
+                                    design_file.load()["loop"])
+    assert (figure(figures, "1.2 V: lowest tap/VDDL").schematic_ok,
+            figure(figures, "1.2 V: lowest tap/VDDL").extracted_ok) == (True, ok)
+    assert figure(figures, "1.1 V: lowest tap/VDDL").extracted_ok is True
+
+
+@pytest.mark.parametrize("step, ok", [(1.099, True), (1.101, False), (0.901, True), (0.899, False)])
+def test_extracted_dc_step_just_past_the_tolerance(step, ok):
+    figures = run.extracted_figures({1.1: tap(step=300e3 * step), 1.2: tap()}, {1.1: tap(), 1.2: tap()},
+                                    design_file.load()["loop"])
+    assert figure(figures, "1.1 V: DC step (kohm)").schematic_ok is ok
+    assert figure(figures, "1.1 V: DC step (kohm)").extracted_ok is True
+
+
+def test_missing_extracted_netlist_fails_before_any_run(tmp_path):
+    arguments = argparse.Namespace(extracted=str(tmp_path / "extracted_84ff154"), layout_commit=None, workers=1)
+    with pytest.raises(run.PasizerError, match="is missing"):
+        run.run_extracted(arguments, "python3 studies/reference_tap/run.py --extracted x")
+
+
+def test_extracted_netlist_without_the_ladder_fails_in_ngspice(tmp_path):
+    # The stand-in duty_loop has no ladder, so the operating point cannot give the tap's figures
+    with pytest.raises(run.SimulationError, match="measures missing from the log: k2, n1, t"):
+        run.run_tap(spice.environment(RUNNER.parent), tmp_path / "run", run.extracted_runs.load(EXTRACTED),
+                    "tt", 27, 1.1, 4, 3)
+
+
+def test_extracted_table_names_the_run(tmp_path):
+    layout = run.extracted_runs.load(EXTRACTED)
+    figures = run.extracted_figures({1.1: tap(), 1.2: tap()}, {1.1: tap(), 1.2: tap(0.2560)},
+                                    design_file.load()["loop"])
+    path = tmp_path / "extracted.md"
+    run.write_extracted(figures, layout, "ngspice-45", "python3 run.py --extracted x", "abc1234", path)
+    text = path.read_text()
+    assert "(layout of commit 84ff154)" in text and "Edits are overwritten." in text
+    assert ("- 1.2 V: lowest tap/VDDL: 0.2560 extracted against 0.2500 on the schematic, limit 0.25 within "
+            "0.005.") in text

@@ -1,4 +1,6 @@
+import argparse
 import importlib.util
+from types import SimpleNamespace
 import math
 from pathlib import Path
 
@@ -13,6 +15,7 @@ run = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(run)
 
 CASES = ROOT / "tests" / "cases" / "supply"
+EXTRACTED = ROOT / "tests" / "cases" / "extracted_runs" / "extracted_84ff154"
 T = run.PERIOD
 
 
@@ -329,3 +332,127 @@ def test_board_deck_holds_vctrl_and_the_aggressor():
     assert ".lib cornerRES.lib res_wcs" in deck
     free = run.board_deck(environment, "case", design, ("tt", 27), None, {"vctrl": 0.75, "xblock.vddl": 1.12})
     assert "VVCTRL" not in free and "wrdata vctrl.txt v(vctrl)" in free
+
+
+# EXTRACTED CELLS
+def calibration(duty=25.0, regular=True):
+    final = [run.Point(run.Setting(0.75), duty, regular, 270e-6), point(0.75, 25.09), point(0.75, 24.70),
+             point(0.75, 23.81), point(0.75, 26.09)]
+    return run.summarize(("tt", 27), 0.75, final)
+
+
+def comparison_case(run_=None, drop=0.068, duty=25.0, closed=None, calibrated=None):
+    load = SimpleNamespace(drop=drop, duty=duty, vddl=1.126, settled=True)
+    return run.Case(calibrated or calibration(), load, run_ or aggressor(), 2.56e-9, closed)
+
+
+def drop_rule(load):
+    return load.settled and load.drop <= 0.1
+
+
+def verdicts(figures, name):
+    [found] = [item for item in figures if item.name == name]
+    return found.schematic_ok, found.extracted_ok
+
+
+@pytest.mark.parametrize("run_, ok", [
+    (aggressor(lowest=22.01), True), (aggressor(lowest=21.99), False),
+    (aggressor(highest=27.99), True), (aggressor(highest=28.01), False),
+    (aggressor(lowest=21.99, highest=28.01), False),
+])
+def test_extracted_move_just_past_the_limit_either_way(run_, ok):
+    figures = run.extracted_figures(comparison_case(), comparison_case(run_), drop_rule)
+    assert verdicts(figures, "aggressor: move down / up (points)") == (True, ok)
+    assert verdicts(figures, "meets every rule at tt 27 C") == (True, ok)
+
+
+def test_extracted_move_reads_down_then_up():
+    figures = run.extracted_figures(comparison_case(aggressor(lowest=21.5, highest=26.0)),
+                                    comparison_case(aggressor(lowest=24.0, highest=28.5)), drop_rule)
+    [found] = [item for item in figures if item.name == "aggressor: move down / up (points)"]
+    assert (found.schematic, found.extracted) == ("3.50 / 1.00", "1.00 / 3.50")
+    assert (found.schematic_ok, found.extracted_ok) == (False, False)
+
+
+@pytest.mark.parametrize("vdd_pp, ok", [(0.0901, True), (0.0899, False)])
+def test_extracted_aggressor_just_past_the_minimum(vdd_pp, ok):
+    figures = run.extracted_figures(comparison_case(), comparison_case(aggressor(vdd_pp=vdd_pp)), drop_rule)
+    assert verdicts(figures, "aggressor at vdd (mV)") == (True, ok)
+    assert verdicts(figures, "aggressor: move down / up (points)") == (True, ok)
+
+
+@pytest.mark.parametrize("drift, ok", [(0.99e-3, True), (1.01e-3, False), (-0.99e-3, True), (-1.01e-3, False)])
+def test_extracted_vddl_drift_just_past_the_limit(drift, ok):
+    figures = run.extracted_figures(comparison_case(aggressor(drift=drift)), comparison_case(), drop_rule)
+    assert verdicts(figures, "aggressor: VDDL drift (mV)") == (ok, True)
+
+
+def test_extracted_missing_pulse_fails():
+    figures = run.extracted_figures(comparison_case(), comparison_case(aggressor(regular=False)), drop_rule)
+    assert verdicts(figures, "aggressor: one G1 pulse in every RF period") == (True, False)
+
+
+@pytest.mark.parametrize("scale, ok", [(1.29, True), (1.31, False), (0.71, True), (0.69, False)])
+def test_extracted_ripple_check_just_past_the_tolerance(scale, ok):
+    hand = run.hand_ripple(2.56e-9, 0.099)
+    figures = run.extracted_figures(comparison_case(), comparison_case(aggressor(vddl_pp=hand * scale)), drop_rule)
+    assert verdicts(figures, "aggressor: VDDL ripple (mV)")[1] is ok
+
+
+@pytest.mark.parametrize("drop, ok", [(0.0999, True), (0.1001, False)])
+def test_extracted_drop_just_past_the_limit(drop, ok):
+    figures = run.extracted_figures(comparison_case(), comparison_case(drop=drop), drop_rule)
+    assert verdicts(figures, "full-load drop without the aggressor (mV)") == (True, ok)
+    assert verdicts(figures, "meets every rule at tt 27 C") == (True, ok)
+
+
+@pytest.mark.parametrize("duty, ok", [(25.29, True), (25.31, False), (24.71, True), (24.69, False)])
+def test_extracted_set_point_just_past_the_tolerance(duty, ok):
+    figures = run.extracted_figures(comparison_case(), comparison_case(calibrated=calibration(duty)), drop_rule)
+    assert verdicts(figures, "open loop: duty at the set point (%)") == (True, ok)
+
+
+def test_extracted_closed_loop_rows_only_when_both_sides_ran():
+    settled = {node: (0.5, 0.0) for node in run.CLOSED_NODES}
+    closed = (dict(settled, vctrl=(0.76, 2.1e-3)), 25.0, aggressor())
+    figures = run.extracted_figures(comparison_case(), comparison_case(), drop_rule)
+    assert not [item for item in figures if item.name.startswith("closed loop")]
+    figures = run.extracted_figures(comparison_case(closed=closed), comparison_case(closed=closed), drop_rule)
+    assert verdicts(figures, "closed loop: VCTRL change between the halves of the tail (mV)") == (False, False)
+    assert verdicts(figures, "closed loop: move down / up (points)") == (True, True)
+
+
+def test_missing_extracted_netlist_fails_before_any_run(tmp_path):
+    arguments = argparse.Namespace(extracted=str(tmp_path / "extracted_84ff154"), layout_commit=None, workers=1,
+                                   reuse=False, closed_loop=False)
+    with pytest.raises(run.PasizerError, match="is missing"):
+        run.run_extracted(arguments, "python3 studies/supply/run.py --extracted x")
+
+
+@pytest.mark.parametrize("log, message", [(GOOD_LOG.replace("-2.4e-04", "-2.4q-04"), "not a number"),
+                                          (GOOD_LOG.replace("RESULT points 2", ""), "points")])
+def test_garbled_or_short_log_of_an_extracted_open_loop_run_fails(tmp_path, log, message):
+    environment = spice.environment(RUNNER.parent)
+    layout = run.extracted_runs.load(EXTRACTED)
+    settings = [run.Setting(0.75), run.Setting(0.78)]
+    folder = tmp_path / "coarse"
+    deck = environment.get_template("sensitivity.sp.j2").render(
+        **run.sensitivity_variables(folder.name, ("tt", 27), settings))
+    deck, files = run.extracted_runs.prepare(deck, layout, run.SWITCH_INSTANCES)
+    folder.mkdir()
+    for name, text in dict(files, **{"sensitivity.sp": deck, "sensitivity.log": log}).items():
+        (folder / name).write_text(text)
+    with pytest.raises(run.SimulationError, match=message):
+        run.run_settings(environment, folder, ("tt", 27), settings, layout, reuse=True)
+
+
+def test_extracted_table_names_the_run(tmp_path):
+    layout = run.extracted_runs.load(EXTRACTED)
+    figures = run.extracted_figures(comparison_case(), comparison_case(aggressor(lowest=21.0)), drop_rule)
+    path = tmp_path / "extracted.md"
+    run.write_extracted(figures, "r200_g10", layout, "ngspice-45", "python3 run.py --extracted x", "abc1234", False,
+                        path=path)
+    text = path.read_text()
+    assert "(layout of commit 84ff154)" in text and "Edits are overwritten." in text
+    assert "- aggressor: move down / up (points): 4.00 / 1.50 extracted against 1.50 / 1.50 on the schematic" in text
+    assert "- The closed-loop comparison, which runs only with --closed-loop." in text

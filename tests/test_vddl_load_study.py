@@ -1,3 +1,4 @@
+import argparse
 import importlib.util
 import math
 from pathlib import Path
@@ -13,6 +14,7 @@ run = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(run)
 
 CASES = ROOT / "tests" / "cases" / "vddl_load"
+EXTRACTED = ROOT / "tests" / "cases" / "extracted_runs" / "extracted_84ff154"
 T = run.supply.PERIOD
 
 
@@ -148,9 +150,15 @@ def test_passives_in_ngspice_against_hand_figures(tmp_path, monkeypatch):
 # NETLIST WITH THE SENSE SOURCE
 def test_sense_source_in_series_with_the_resistor():
     text = "XRL VDD VDDL VSS rppd w=8u l=6u b=0\n"
-    assert run.sensed(text) == "VSENSE VDDLS VDDL 0\nXRL VDD VDDLS VSS rppd w=8u l=6u b=0\n"
+    assert run.sensed(text) == "XRL VDD VDDLS VSS rppd w=8u l=6u b=0\nVSENSE VDDLS VDDL 0\n"
     with pytest.raises(run.PasizerError, match="VDDL resistor"):
-        run.sensed("XRX VDD VDDL VSS rppd w=8u l=6u b=0\n")
+        run.sensed("XRL VDD VDDX VSS rppd w=8u l=6u b=0\n")
+
+
+def test_sense_source_on_the_extracted_resistor():
+    lines = run.sensed((EXTRACTED / "ook_pa.spice").read_text()).splitlines()
+    k = lines.index("X0 VDD__label5xt3 VDDLS VSS__label6xt155 rppd l=6u w=8u postsim=1")
+    assert lines[k + 1] == "VSENSE VDDLS vddl__label1xt98 0"
 
 
 def test_candidate_with_another_gate_size_is_refused(tmp_path, monkeypatch):
@@ -171,3 +179,97 @@ def test_initial_vddl_hand_value():
     start = run.initial_vddl({"supply": 235e-6}, 300.0, design)
     current = 235e-6 + design["power"]["loop_bias_ua"] * 1e-6
     assert start == pytest.approx(run.supply.VDD - run.VDD_ESTIMATE_DROP - current * 300.0)
+
+
+# EXTRACTED CELLS
+def case(drop=0.07, drift=0.0, checked=None, current=250e-6, vctrl=0.75):
+    full = run.Load(drop, 1.195, 1.195 - drop, drift, 25.0, abs(drift) <= run.SETTLED_DROP, 1)
+    static = run.Load(0.016, 1.195, 1.179, 0.0, 0.0, True, 1)
+    return run.Case({"vctrl": vctrl}, full, static, full if checked is None else checked, current)
+
+
+def figure(figures, name):
+    [found] = [item for item in figures if item.name == name]
+    return found.schematic_ok, found.extracted_ok
+
+
+def test_extracted_option_compares_the_committed_filter_with_the_folder(monkeypatch):
+    design = run.design_file.load()
+    name = run.committed_candidate(design)
+    kinds = run.netlists(design, name, run.extracted_runs.load(EXTRACTED))
+    assert name == "r200_g10"
+    for cell in ("pa_switch", "duty_loop", "ook_pa"):
+        assert kinds["schematic"][f"{cell}.spice"] == (ROOT / "cells" / f"{cell}.spice").read_text()
+        assert kinds["extracted"][f"{cell}.spice"] == (EXTRACTED / f"{cell}.spice").read_text()
+    monkeypatch.setitem(run.supply.PINNED, "pa_switch.spice", "* pinned\n")
+    with pytest.raises(run.PasizerError, match="do not go together"):
+        run.netlists(design, name, run.extracted_runs.load(EXTRACTED))
+
+
+@pytest.mark.parametrize("drop, ok", [(0.0999, True), (0.1001, False)])
+def test_extracted_drop_just_past_the_limit(drop, ok):
+    figures = run.extracted_figures(case(), case(drop=drop, current=drop / 276.0), 276.0)
+    assert figure(figures, "full-load drop (mV)") == (True, ok)
+
+
+@pytest.mark.parametrize("drift, ok", [(0.49e-3, True), (0.51e-3, False), (-0.49e-3, True), (-0.51e-3, False)])
+def test_extracted_drift_just_past_the_settling_limit(drift, ok):
+    figures = run.extracted_figures(case(drift=drift), case(), 276.0)
+    assert figure(figures, "drift of the drop over the window (mV)") == (ok, True)
+    assert figure(figures, "full-load drop (mV)") == (ok, True)
+
+
+@pytest.mark.parametrize("drop, ok", [(0.07585, True), (0.07595, False), (0.06215, True), (0.06205, False)])
+def test_extracted_hand_check_just_past_the_tolerance(drop, ok):
+    # 250 uA through 276 ohm is 69 mV
+    checked = run.Load(drop, 1.195, 1.195 - drop, 0.0, 25.0, True, 1)
+    figures = run.extracted_figures(case(), case(checked=checked), 276.0)
+    assert figure(figures, "drop of the drop check (mV)") == (True, ok)
+
+
+def test_extracted_figures_read_each_side():
+    figures = run.extracted_figures(case(drop=0.068, vctrl=0.7535), case(drop=0.0712, vctrl=0.7601), 276.0)
+    rows = {item.name: (item.schematic, item.extracted) for item in figures}
+    assert rows["full-load drop (mV)"] == ("68.0", "71.2")
+    assert rows["VCTRL at 25% in the open-loop bench (V)"] == ("0.7535", "0.7601")
+    assert rows["ON/OFF step (mV)"] == ("52.0", "55.2")
+    assert rows["hand drop, current times R (mV)"] == ("69.0", "69.0")
+
+
+def test_missing_extracted_netlist_fails_before_any_run(tmp_path):
+    arguments = argparse.Namespace(extracted=str(tmp_path / "extracted_84ff154"), layout_commit=None, workers=1,
+                                   reuse=False)
+    with pytest.raises(run.PasizerError, match="is missing"):
+        run.run_extracted(arguments, "python3 studies/vddl_load/run.py --extracted x")
+
+
+@pytest.mark.parametrize("log, message", [("RESULT done one\n", "not a number"), ("RESULT other 1\n", "done")])
+def test_garbled_or_short_log_of_an_extracted_run_fails(tmp_path, log, message):
+    environment = spice.environment(RUNNER.parent)
+    design = run.design_file.load()
+    layout = run.extracted_runs.load(EXTRACTED)
+    rc = 2.5e-9
+    start = run.settle_blocks(rc) * run.BLOCK
+    deck = run.load_deck(environment, "full", design, ("tt", 27), 0.75, run.supply.VDD, 1.12, start,
+                         start + run.WINDOW_BLOCKS * run.BLOCK)
+    deck, files = run.extracted_runs.prepare(deck, layout, run.supply.BOARD_INSTANCES)
+    folder = tmp_path / "full" / "attempt1"
+    folder.mkdir(parents=True)
+    for name, text in dict(files, **{"load.sp": deck, "load.log": log}).items():
+        (folder / name).write_text(text)
+    with pytest.raises(run.SimulationError, match=message):
+        run.run_full_load(environment, tmp_path / "full", design, layout, ("tt", 27), 0.75, 1.12, rc, reuse=True)
+
+
+def test_extracted_table_names_the_run(tmp_path):
+    layout = run.extracted_runs.load(EXTRACTED)
+    figures = run.extracted_figures(case(), case(drop=0.1012, current=0.1012 / 276.0), 276.0)
+    path = tmp_path / "extracted.md"
+    run.write_extracted(figures, "r200_g10", layout, 276.0, "ngspice-45", "python3 run.py --extracted x", "abc1234",
+                        path=path)
+    text = path.read_text()
+    assert text.startswith("# VDDL drop on the extracted cells\n\nGenerated by `python3 run.py --extracted x` with "
+                           "ngspice-45, on the extracted netlists in tests/cases/extracted_runs/extracted_84ff154 "
+                           "(layout of commit 84ff154)")
+    assert ("- full-load drop (mV): 101.2 extracted against 70.0 on the schematic, limit at most 100 mV, "
+            "settled.") in text

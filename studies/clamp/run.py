@@ -16,12 +16,13 @@ from periods import (LEVEL, PERIOD, SETTLE_BAND, VDD, Pulse, largest, period_pul
                      settle_time, window_duty)
 from pasizer import bench, devices as device_list  # noqa: E402
 from pasizer import design as design_file  # noqa: E402
-from pasizer import ngspice, pulses  # noqa: E402
+from pasizer import extracted, extracted_runs, ngspice, pulses  # noqa: E402
 from pasizer.ngspice import SimulationError  # noqa: E402
 from pasizer.spice import environment as jinja_environment  # noqa: E402
 
 BUILD = ROOT / "build" / "studies" / "clamp"
 RESULTS = STUDY / "results.md"
+EXTRACTED = STUDY / "extracted.md"
 COMMAND = "python3 studies/clamp/run.py"
 WORKERS = 2
 
@@ -30,6 +31,7 @@ CONDITIONS = (("ss", 0), ("ff", 85), ("tt", 27))
 # F, then VCTRL and AO, at t = 0; T starts at 0 V in every case
 STARTS = {"zero": (0.0, 0.0), "filter_high": (VDD, 0.0), "control_high": (VDD, VDD)}
 BLOCK_NETS = ("vdd", "0", "rf", "data", "pa_out", "vctrl")  # XBLOCK line of the board
+INSTANCES = {"xblock": "ook_pa"}  # cell of each instance that the deck names
 
 # RULES
 DUTY_LIMIT = 35.0  # percent, any single RF period
@@ -84,7 +86,9 @@ def worst_vds(figures, devices):
     return value, device.path
 
 
-def read_startup(folder, devices, stop=TSTOP, window=SETTLED_WINDOW):
+def read_startup(folder, devices, stop=TSTOP, window=SETTLED_WINDOW, pulsing=True):
+    """Figures of one run. A run whose G1 stops pulsing before the settled windows fails; with pulsing False it
+    gives no settled figures, and its node means are those of the last window of the run."""
     path = folder / "powerup.log"
     if not path.is_file():
         raise SimulationError(f"{folder}: no ngspice log")
@@ -103,15 +107,21 @@ def read_startup(folder, devices, stop=TSTOP, window=SETTLED_WINDOW):
     if time[-1] < stop * (1 - 1e-6):
         raise SimulationError(f"{folder}: G1 ends at {time[-1] * 1e9:.1f} ns, not {stop * 1e9:.1f} ns")
     train = period_pulses(time, values)
-    end = train[-1].rise + PERIOD if train else stop
-    settled = window_duty(train, end - window, end)
-    drift = settled - window_duty(train, end - 2 * window, end - window)
+    end = train[-1].rise + PERIOD if train else 0.0
+    if end < stop - 2 * window:
+        if pulsing:
+            raise SimulationError(f"{folder}: G1 stops pulsing at {end * 1e9:.1f} ns")
+        end, settled, drift = stop, None, None
+    else:
+        settled = window_duty(train, end - window, end)
+        drift = settled - window_duty(train, end - 2 * window, end - window)
     later = [pulse for pulse in train if pulse.rise >= DUTY_LATE]
     wide = [pulse.rise for pulse in later if pulse.width > DUTY_LIMIT]
     over = (len(wide), wide[0], wide[-1]) if wide else (0, None, None)
     ends = {node: window_mean(folder / f"{node}.txt", end - window, end) for node in NODES}
-    return Startup(largest(train), largest(later), over, settled, drift, settle_time(train, settled), vds, device, late_vds,
-                   late_device, ends, tuple(zip(whole, late)))
+    settle = None if settled is None else settle_time(train, settled)
+    return Startup(largest(train), largest(later), over, settled, drift, settle, vds, device, late_vds, late_device, ends,
+                   tuple(zip(whole, late)))
 
 
 def window_mean(path, start, stop):
@@ -142,9 +152,11 @@ def deck_for(environment, design, condition, start, devices, probes=()):
         tstep=seconds(TSTEP), tstop=seconds(TSTOP), late=seconds(LATE))
 
 
-def run_case(environment, design, files, devices, condition, start, reuse, read_only=False):
-    folder = BUILD / case_name(condition, start)
-    deck = deck_for(environment, design, condition, start, devices)
+def run_case(environment, design, files, devices, condition, start, reuse, read_only=False, build=BUILD,
+             pulsing=True):
+    """One start; files holds the rendered cells, or one side of an extracted comparison."""
+    folder = build / case_name(condition, start)
+    deck, files = extracted_runs.prepare(deck_for(environment, design, condition, start, devices), files, INSTANCES)
     began = clock.monotonic()
     earlier = ngspice.earlier_log(folder, "powerup.sp", deck, files) if reuse or read_only else None
     if earlier is None and read_only:
@@ -152,7 +164,7 @@ def run_case(environment, design, files, devices, condition, start, reuse, read_
     if earlier is None:
         ngspice.run_deck(folder, "powerup.sp", deck, files)
     print(f"{case_name(condition, start)}: {clock.monotonic() - began:.0f} s", flush=True)
-    return read_startup(folder, devices)
+    return read_startup(folder, devices, pulsing=pulsing)
 
 
 # REPORT
@@ -285,7 +297,120 @@ def write_results(table, devices, version, design, missing, command=COMMAND):
     RESULTS.write_text("\n".join(lines) + "\n")
 
 
-def main():
+# EXTRACTED CELLS
+EXTRACTED_CONDITION = ("tt", 27)
+
+
+def drawn_from(moved):
+    """A sentence naming the cells that the current design renders otherwise than the layout's commit."""
+    if not moved:
+        return ""
+    return (f"The design has moved on since: it now renders {', '.join(moved)} otherwise, and neither column "
+            "runs that netlist. ")
+
+
+def compared(name, limit, rule, form, values, notes=("", "")):
+    """One figure of both sides; a side that gave no value misses the rule."""
+    texts = [("-" if value is None else format(value, form)) + (f" ({note})" if note else "")
+             for value, note in zip(values, notes)]
+    verdicts = [None if rule is None else value is not None and bool(rule(value)) for value in values]
+    return extracted_runs.Figure(name, limit, *texts, *verdicts)
+
+
+def worst_device(runs, index):
+    """Largest whole-run |Vds| of one device over the runs, and the run that gives it."""
+    name = max(runs, key=lambda run: runs[run].by_device[index][0])
+    return runs[name].by_device[index][0], name
+
+
+def extracted_figures(schematic, extracted, devices):
+    """Every tt 27 C figure of the study on both sides, with the study's own rules; schematic, extracted: run
+    name -> Startup."""
+    duty_late, late = f"{DUTY_LATE * 1e9:.0f} ns", f"{LATE * 1e9:.0f} ns"
+    duty_limit, vds_limit = f"at most {DUTY_LIMIT:g}", f"at most {VDS_LIMIT:g}"
+    figures = []
+    for name in schematic:
+        sides = schematic[name], extracted[name]
+
+        def add(label, read, form, limit="", rule=None, note=None):
+            notes = [note(side) for side in sides] if note else ("", "")
+            figures.append(compared(f"{name}: {label}", limit, rule, form, [read(side) for side in sides], notes))
+
+        add("largest duty (%)", lambda run: run.peak and run.peak.width, ".2f", duty_limit,
+            lambda value: value <= DUTY_LIMIT)
+        add(f"largest duty from {duty_late} (%)", lambda run: run.late_peak and run.late_peak.width, ".2f",
+            duty_limit, lambda value: value <= DUTY_LIMIT)
+        add(f"periods above {DUTY_LIMIT:g}% from {duty_late}", lambda run: run.over[0], "d")
+        add("settled duty (%)", lambda run: run.settled, ".2f")
+        add("drift (points)", lambda run: run.drift, "+.2f", f"within {DRIFT_LIMIT:g} either way",
+            lambda value: abs(value) <= DRIFT_LIMIT)
+        add("settling time (ns)", lambda run: run.settle and run.settle * 1e9, ".0f", "settled within the run",
+            lambda value: True)
+        add("largest \\|Vds\\| (V)", lambda run: run.vds, ".3f", vds_limit, lambda value: value <= VDS_LIMIT,
+            lambda run: run.device)
+        add(f"largest \\|Vds\\| from {late} (V)", lambda run: run.late_vds, ".3f", vds_limit,
+            lambda value: value <= VDS_LIMIT, lambda run: run.late_device)
+        for node, label in (("vctrl", "VCTRL"), ("vddl", "VDDL"), ("ladder", "N3"), ("tap", "T"), ("filter", "F")):
+            add(f"{label} when settled (V)", lambda run: run.ends[node], ".4f")
+
+    for index, device in enumerate(devices):
+        worst = [worst_device(side, index) for side in (schematic, extracted)]
+        if max(value for value, _ in worst) > VDS_LIMIT:
+            figures.append(compared(f"\\|Vds\\| of {device.path}, largest of the runs (V)", vds_limit,
+                                    lambda value: value <= VDS_LIMIT, ".3f", [value for value, _ in worst],
+                                    [run for _, run in worst]))
+    return figures
+
+
+def write_extracted(figures, devices, layout, version, command, source, moved=(), path=EXTRACTED):
+    corner, temp = EXTRACTED_CONDITION
+    method = [
+        f"We run the study's three {corner} {temp} C starts ({', '.join(STARTS)}) through the same deck, readers "
+        "and rules on the committed cells and on the extracted ones with wire R and C. Nets are read and started at "
+        "their labelled pieces of the flat extracted `ook_pa`. The devices are the "
+        f"{len(devices)} MOS devices of the schematic, and a device's \\|Vds\\| is taken between the labelled "
+        "pieces of the two nets it joins there, so the wire from a label to the device's own terminal is left out. "
+        "A device's own row is listed where it passes the limit on either side. The schematic column is a run of "
+        f"the committed cells of {layout.commit}, from which the layout was drawn, on KLU. results.md comes from "
+        "SPARSE 1.3 and from the cells its header names, so its figures can differ slightly from this column. "
+        f"{drawn_from(moved)}"
+        f"Runs are under build/studies/clamp/extracted/{layout.commit}/.",
+    ]
+    others = ", ".join(f"{c} {t} C" for c, t in CONDITIONS if (c, t) != EXTRACTED_CONDITION)
+    not_run = [f"The starts at {others}, which stay on the schematic in results.md."]
+    extracted_runs.write(path, "Duty clamp on the extracted cells", command, version, layout, source, method,
+                         figures, not_run)
+
+
+def extracted_main(arguments, command):
+    started = clock.monotonic()
+    layout = extracted_runs.load(arguments.extracted, arguments.layout_commit)
+    version = ngspice.version()
+    design = design_file.load()
+    # The schematic side is the cells the layout was drawn from, which the design may have moved on from
+    rendered = extracted.committed_cells(layout.commit)
+    source = layout.commit
+    current = bench.cell_files(design)
+    moved = [name for name in rendered if current[name] != rendered[name]]
+    devices = device_list.mos_devices(rendered, "xblock", BLOCK_NETS)
+    environment = jinja_environment(STUDY)
+    sides = {"schematic": extracted_runs.Rendered(rendered), "extracted": layout}
+    names = [case_name(EXTRACTED_CONDITION, start) for start in STARTS]
+    with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
+        futures = {(side, start): pool.submit(run_case, environment, design, files, devices, EXTRACTED_CONDITION,
+                                              start, arguments.reuse, arguments.read_only,
+                                              BUILD / "extracted" / layout.commit / side, False)
+                   for side, files in sides.items() for start in STARTS}
+        found = {side: {name: futures[(side, start)].result() for name, start in zip(names, STARTS)}
+                 for side in sides}
+    figures = extracted_figures(found["schematic"], found["extracted"], devices)
+    write_extracted(figures, devices, layout, version, command, source, moved)
+    for figure in extracted_runs.misses(figures):
+        print(f"miss: {figure.name}: {figure.schematic} schematic, {figure.extracted} extracted")
+    print(f"wrote {EXTRACTED.relative_to(ROOT)} in {(clock.monotonic() - started) / 60:.0f} minutes")
+
+
+def main(argv=None):
     parser = argparse.ArgumentParser(description="Duty and |Vds| of ook_pa at power-up.")
     parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at a time")
     parser.add_argument("--condition", action="append", help="corner and temperature such as ss_0C, repeatable")
@@ -293,7 +418,12 @@ def main():
                         help="read the log of an earlier run whose folder holds the same deck and netlists")
     parser.add_argument("--read-only", action="store_true", help="read earlier runs only; one missing fails")
     parser.add_argument("--design", type=Path, default=design_file.DEFAULT_PATH, help="design file")
-    arguments = parser.parse_args()
+    parser.add_argument("--extracted", metavar="FOLDER",
+                        help="run the tt 27 C starts on the extracted netlists in FOLDER and write extracted.md")
+    parser.add_argument("--layout-commit", help="commit of the extracted layout, if FOLDER is not named for it")
+    arguments = parser.parse_args(argv)
+    if arguments.extracted:
+        return extracted_main(arguments, " ".join([COMMAND] + (sys.argv[1:] if argv is None else list(argv))))
     conditions = bench.selected_conditions(arguments.condition, CONDITIONS)
 
     version = ngspice.version()

@@ -12,7 +12,7 @@ ROOT = STUDY.parents[1]
 sys.path.insert(0, str(ROOT))
 
 from pasizer import PasizerError  # noqa: E402
-from pasizer import bench, ngspice  # noqa: E402
+from pasizer import bench, extracted_runs, ngspice  # noqa: E402
 from pasizer import design as design_file  # noqa: E402
 from pasizer.netlist import render_cell  # noqa: E402
 from pasizer.ngspice import SimulationError  # noqa: E402
@@ -20,6 +20,7 @@ from pasizer.spice import environment as jinja_environment  # noqa: E402
 
 BUILD = ROOT / "build" / "studies" / "reference_tap"
 RESULTS = STUDY / "results.md"
+EXTRACTED = STUDY / "extracted.md"
 COMMAND = "python3 studies/reference_tap/run.py"
 CASES = ROOT / "tests" / "cases" / "reference_tap"
 WORKERS = 2
@@ -84,16 +85,6 @@ def read_tap(log, count, clamp_count):
                figures[names["buffered"]] - figures[names["tap"]], figures["ac_resistance"], step)
 
 
-def probed(netlist, tap):
-    """duty_loop with a current source on the tap, which the deck sets for AC and the DC step."""
-    lines = netlist.splitlines()
-    ends = [k for k, line in enumerate(lines) if line.strip().lower() == ".ends"]
-    if len(ends) != 1:
-        raise PasizerError(f"expected one .ends in duty_loop, found {len(ends)}")
-    lines.insert(ends[0], f"IPROBE VSS {tap.upper()} DC 0 AC 1")
-    return "\n".join(lines) + "\n"
-
-
 # RULES
 def tap_error(tap, count):
     return tap.tap - 1 / count
@@ -120,6 +111,9 @@ def worst(rows, key):
 
 
 # RUNS
+INSTANCES = {"xloop": "duty_loop"}
+
+
 def loop_netlist(design, count):
     data = copy.deepcopy(design)
     data["loop"]["reference"]["count"] = count
@@ -135,10 +129,11 @@ def deck_variables(case, corner, temp, vddl, count, clamp_count):
     return variables
 
 
-def run_tap(environment, folder, netlist, corner, temp, vddl, count, clamp_count):
+def run_tap(environment, folder, files, corner, temp, vddl, count, clamp_count):
+    """One operating point; files holds duty_loop.spice, rendered or extracted."""
     variables = deck_variables(folder.name, corner, temp, vddl, count, clamp_count)
     deck = environment.get_template("tap.sp.j2").render(**variables)
-    files = {"duty_loop.spice": probed(netlist, f"n{count - 1}")}
+    deck, files = extracted_runs.prepare(deck, files, INSTANCES)
     log = ngspice.run_deck(folder, "tap.sp", deck, files)
     return read_tap(log, count, clamp_count)
 
@@ -161,8 +156,8 @@ def ideal_check(environment, build=BUILD):
     """Equal resistors in place of the PMOS through the same deck and code, against the hand values."""
     checks = {}
     for count in COUNTS:
-        netlist = (CASES / f"ideal_loop{count}.spice").read_text()
-        tap = run_tap(environment, build / f"ideal{count}", netlist, "tt", 27, 1.1, count, 3)
+        files = {"duty_loop.spice": (CASES / f"ideal_loop{count}.spice").read_text()}
+        tap = run_tap(environment, build / f"ideal{count}", files, "tt", 27, 1.1, count, 3)
         hand = hand_resistance(count)
         if abs(tap_error(tap, count)) > IDEAL_TOLERANCE or abs(tap.clamp - CLAMP_FRACTION) > IDEAL_TOLERANCE:
             raise SimulationError(f"ideal ladder of {count}: tap {tap.tap:.7f}, clamp {tap.clamp:.7f} VDDL")
@@ -187,7 +182,8 @@ def run_all(workers):
                 corner, temp, vddl = condition
                 folder = BUILD / f"count{count}" / f"{corner}_{temp}C_{vddl:g}V"
                 futures[(count, condition)] = pool.submit(
-                    run_tap, environment, folder, netlists[count], corner, temp, vddl, count, clamp_count)
+                    run_tap, environment, folder, {"duty_loop.spice": netlists[count]}, corner, temp, vddl, count,
+                    clamp_count)
         for key, future in futures.items():
             table[key] = future.result()
     return table, design
@@ -290,11 +286,104 @@ def write_results(table, design, checks, version, command, source):
     RESULTS.write_text("\n".join(lines) + "\n")
 
 
+# EXTRACTED CELLS
+EXTRACTED_CONDITION = ("tt", 27)
+
+
+def extracted_figures(schematic, layout, loop, count=COUNTS[0]):
+    """Figures of the two runs at each VDDL. schematic, layout: VDDL -> Tap."""
+    value = extracted_runs.value
+    filter_ohms = filter_resistance(loop, bench.PASSIVES[EXTRACTED_CONDITION[0]][0])
+    figures = []
+    for vddl in SUPPLIES:
+        ours, theirs = schematic[vddl], layout[vddl]
+
+        def row(name, read, digits, limit="", rule=None, scale=1.0, sign=False):
+            verdicts = (None, None) if rule is None else (rule(ours), rule(theirs))
+            return extracted_runs.Figure(f"{vddl:g} V: {name}", limit, value(read(ours), digits, scale, sign),
+                                         value(read(theirs), digits, scale, sign), *verdicts)
+        figures += [
+            row("N1/VDDL", lambda t: t.top, 4),
+            row("lowest tap/VDDL", lambda t: t.tap, 4, f"{1 / count:g} within {TAP_TOLERANCE:g}",
+                lambda t: judge_tap(t, count)),
+            row(f"tap - VDDL/{count} (mV)", lambda t: tap_error(t, count) * t.vddl, 3, scale=1e3, sign=True),
+            row("T/VDDL", lambda t: t.buffered, 4),
+            row("offset T - tap (mV)", lambda t: t.offset, 2, scale=1e3, sign=True),
+            row("offset (duty points)", lambda t: t.offset_points, 2, sign=True),
+            row("clamp tap K2/VDDL", lambda t: t.clamp, 4),
+            row("output resistance (kohm)", lambda t: t.resistance, 1, scale=1e-3),
+            row("DC step (kohm)", lambda t: t.step_resistance, 1,
+                f"within {BUFFER_TOLERANCE:.0%} of the output resistance", step_agrees, scale=1e-3),
+            row("output over the tap filter R", lambda t: t.resistance / filter_ohms, 2),
+        ]
+    return figures
+
+
+def write_extracted(figures, layout, version, command, source, path=EXTRACTED):
+    corner, temp = EXTRACTED_CONDITION
+    method = [
+        f"We run the study's {corner} {temp} C cases of the design's {COUNTS[0]}-PMOS reference, at VDDL "
+        f"{' V and '.join(f'{vddl:g}' for vddl in SUPPLIES)} V, through the same deck and code on the committed "
+        "`duty_loop` and on the extracted `duty_loop` with wire R and C. The nodes are read at their labelled "
+        "pieces (`n1`, `n3`, `t`, `k2`), and the probe current source sits in the deck on the labelled piece of "
+        "the lowest tap, so the output resistance includes the wire from the label to the ladder. "
+        f"Runs are under build/studies/reference_tap/extracted/{layout.commit}/.",
+        "The schematic column is a run on the current cells. The committed results.md may come from older "
+        "netlists, as its header says, so its figures can differ from this column.",
+    ]
+    not_run = [
+        "The other corners and temperatures, and the three-PMOS render: the extraction is of the committed design.",
+        "The ladders of equal resistors of the measurement check, which do not involve the cells.",
+    ]
+    extracted_runs.write(path, "Reference tap on the extracted cells", command, version, layout, source, method,
+                         figures, not_run)
+
+
+def comparison(design, layout):
+    """Ladder counts and the duty_loop of both sides; the rendered one must be the committed cell."""
+    count = design["loop"]["reference"]["count"]
+    if count != COUNTS[0]:
+        raise PasizerError(f"the design's reference has {count} PMOS, not {COUNTS[0]}")
+    netlist = loop_netlist(design, count)
+    extracted_runs.check_committed(dict(bench.cell_files(design), **{"duty_loop.spice": netlist}))
+    netlists = {"schematic": extracted_runs.Rendered({"duty_loop.spice": netlist}), "extracted": layout}
+    return count, design["loop"]["clamp_reference"]["count"], netlists
+
+
+def run_extracted(arguments, command):
+    layout = extracted_runs.load(arguments.extracted, arguments.layout_commit)
+    version = ngspice.version()
+    source = bench.source_commit()
+    environment = jinja_environment(STUDY)
+    design = design_file.load()
+    count, clamp_count, netlists = comparison(design, layout)
+    corner, temp = EXTRACTED_CONDITION
+    with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
+        futures = {(kind, vddl): pool.submit(run_tap, environment,
+                                             BUILD / "extracted" / layout.commit / kind / f"{corner}_{temp}C_{vddl:g}V",
+                                             files, corner, temp, vddl, count, clamp_count)
+                   for kind, files in netlists.items() for vddl in SUPPLIES}
+        taps = {key: future.result() for key, future in futures.items()}
+    figures = extracted_figures({vddl: taps[("schematic", vddl)] for vddl in SUPPLIES},
+                                {vddl: taps[("extracted", vddl)] for vddl in SUPPLIES}, design["loop"], count)
+    write_extracted(figures, layout, version, command, source)
+    for figure in extracted_runs.misses(figures):
+        print(f"miss: {figure.name}: {figure.schematic} schematic, {figure.extracted} extracted")
+    print(f"wrote {EXTRACTED.relative_to(ROOT)}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Reference ladder ratios and output resistance of duty_loop.")
     parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at a time")
+    parser.add_argument("--extracted", metavar="FOLDER",
+                        help="run the tt 27 C cases on these extracted netlists and on the schematic, and write "
+                             "extracted.md")
+    parser.add_argument("--layout-commit", help="commit of the extracted layout, if the folder name lacks it")
     arguments = parser.parse_args()
     command = " ".join([COMMAND] + sys.argv[1:])
+    if arguments.extracted:
+        run_extracted(arguments, command)
+        return
 
     version = ngspice.version()
     source = bench.source_commit()

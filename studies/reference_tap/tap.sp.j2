@@ -14,6 +14,8 @@ VVDDL vddl 0 {{ vddl }}
 VDATA data 0 {{ vdd }}
 VG1 g1 0 0
 XLOOP vddl 0 g1 data vctrl duty_loop
+* The probe sits in the deck rather than in the cell, so the extracted duty_loop takes it unchanged
+IPROBE 0 xloop.{{ tap }} DC 0 AC 1
 
 .control
 set num_threads=1
@@ -41,12 +43,12 @@ set probe_value = "$&probe"
 destroy all
 
 * OUTPUT RESISTANCE, DC STEP EITHER SIDE
-alter @i.xloop.iprobe[dc]=$probe_value
+alter @iprobe[dc]=$probe_value
 op
 let above = v(xloop.{{ tap }})
 echo "RESULT tap_pushed $&above"
 destroy all
-alter @i.xloop.iprobe[dc]=-$probe_value
+alter @iprobe[dc]=-$probe_value
 op
 let below = v(xloop.{{ tap }})
 echo "RESULT tap_pulled $&below"

@@ -12,13 +12,14 @@ ROOT = STUDY.parents[1]
 sys.path.insert(0, str(ROOT))
 
 from pasizer import PasizerError  # noqa: E402
-from pasizer import bench, ngspice, pulses  # noqa: E402
+from pasizer import bench, extracted_runs, ngspice, pulses  # noqa: E402
 from pasizer import design as design_file  # noqa: E402
 from pasizer.ngspice import SimulationError  # noqa: E402
 from pasizer.spice import environment as jinja_environment  # noqa: E402
 
 BUILD = ROOT / "build" / "studies" / "sense_accuracy"
 RESULTS = STUDY / "results.md"
+EXTRACTED = STUDY / "extracted.md"
 COMMAND = "python3 studies/sense_accuracy/run.py"
 STAND_IN = ROOT / "tests" / "cases" / "sense_accuracy" / "ideal_ook_pa.spice"
 WORKERS = 2
@@ -220,9 +221,17 @@ def correction(reading, target, points):
 
 
 # RULES
+def error_ok(reading):
+    return reading is not None and abs(reading.error) <= ERROR_LIMIT
+
+
+def settled_ok(reading):
+    return reading is not None and reading.settled
+
+
 def judge(reading):
     """True for a settled reading within the error limit. A missing point fails."""
-    return reading is not None and reading.settled and abs(reading.error) <= ERROR_LIMIT
+    return error_ok(reading) and settled_ok(reading)
 
 
 def swing_ok(reading, vdd=VDD):
@@ -269,14 +278,7 @@ def candidate_design(design, changes):
 
 def metered(ook_pa):
     """ook_pa with a 0 V source between the VDDL filter resistor and VDDL, to read the VDDL current."""
-    lines = ook_pa.splitlines()
-    found = [k for k, line in enumerate(lines) if line.startswith("XRL VDD VDDL ")]
-    if len(found) != 1:
-        raise PasizerError(f"expected one XRL VDD VDDL line in ook_pa, found {len(found)}")
-    k = found[0]
-    lines[k] = lines[k].replace("XRL VDD VDDL ", "XRL VDD VDDLM ", 1)
-    lines.insert(k + 1, "VMETER VDDLM VDDL 0")
-    return "\n".join(lines) + "\n"
+    return extracted_runs.meter_vddl(ook_pa, "VMETER", "VDDLM")
 
 
 def cell_files(design):
@@ -286,6 +288,9 @@ def cell_files(design):
 
 
 # RUNS
+INSTANCES = {"xblock": "ook_pa"}
+
+
 def deck_variables(case, condition, design, points, filter_start=None, full=False):
     corner, temp = condition
     variables = bench.corner_variables(corner, temp)
@@ -306,6 +311,7 @@ def deck_variables(case, condition, design, points, filter_start=None, full=Fals
 
 def run(environment, folder, variables, files, reuse=False):
     deck = environment.get_template("accuracy.sp.j2").render(**variables)
+    deck, files = extracted_runs.prepare(deck, files, INSTANCES)
     log = ngspice.earlier_log(folder, "accuracy.sp", deck, files) if reuse else None
     if log is None:
         log = ngspice.run_deck(folder, "accuracy.sp", deck, files)
@@ -326,9 +332,9 @@ def run_settled(environment, folder, condition, design, files, vctrl, filter_sta
     return read_reading(folder, 0, round(vctrl, 4), results["supply0"], SETTLE)
 
 
-def run_condition(environment, design, files, name, condition, reuse=False):
+def run_condition(environment, design, files, name, condition, reuse=False, build=BUILD):
     """Sweep, then one settled run per target duty. A target that is not found gives None."""
-    base = BUILD / name / f"{condition[0]}_{condition[1]}C"
+    base = build / name / f"{condition[0]}_{condition[1]}C"
     points = run_sweep(environment, base / "sweep0", condition, design, files, sweep_values(condition), reuse)
     for round_index in range(1, EXTENSIONS + 1):
         values = extension(points)
@@ -513,6 +519,140 @@ def write_results(table, design, chosen, scores, reference, version, command, sk
     RESULTS.write_text("\n".join(lines) + "\n")
 
 
+# EXTRACTED CELLS
+EXTRACTED_CONDITION = ("tt", 27)
+
+
+def committed_candidate(design, names=tuple(CANDIDATES)):
+    """The first candidate whose rendered cells are the committed ones, which the layout was drawn from."""
+    for name in names:
+        files = bench.cell_files(candidate_design(design, CANDIDATES[name]))
+        if not extracted_runs.committed_differences(files):
+            return name
+    raise PasizerError(f"none of {', '.join(names)} renders the committed cells")
+
+
+def sweep_summary(points):
+    """VCTRL span of a search and its widest G1 pulse, or None when G1 never pulsed."""
+    ordered = sorted(points, key=lambda point: point.vctrl)
+    widest = max(ordered, key=lambda point: (point.duty, -point.vctrl))
+    return f"{ordered[0].vctrl:.2f} to {ordered[-1].vctrl:.2f}", widest if widest.duty > 0 else None
+
+
+def not_reached(kind, points, readings):
+    """Why some targets have no reading on one side, or an empty string."""
+    targets = [f"{target:g}%" for target in TARGETS if readings.get(target) is None]
+    if not targets:
+        return ""
+    span, widest = sweep_summary(points)
+    found = "no G1 pulse" if widest is None else f"at most {widest.duty:.1f}% duty at {widest.vctrl:.2f} V"
+    return (f"Settled runs at {', '.join(targets)} on the {kind} cells: the search ran VCTRL from {span} V, found "
+            f"{found} and no VCTRL for the target")
+
+
+def extracted_figures(schematic, layout, sweeps=None):
+    """Figures of the two runs at each target. schematic, layout: target -> Reading or None; sweeps: the search
+    points of each side, if given."""
+    value = extracted_runs.value
+    figures = []
+    if sweeps is not None:
+        spans, widest = zip(*(sweep_summary(points) for points in sweeps))
+        duties = ["no pulse" if point is None else f"{point.duty:.1f}% at {point.vctrl:.2f} V" for point in widest]
+        figures += [extracted_runs.Figure("sweep: VCTRL from and to (V)", "", *spans, None, None),
+                    extracted_runs.Figure("sweep: widest G1 duty", "", *duties, None, None)]
+    for target in TARGETS:
+        ours, theirs = schematic.get(target), layout.get(target)
+
+        def row(name, read, digits, limit="", rule=None, scale=1.0, sign=False):
+            numbers = [None if reading is None else read(reading) for reading in (ours, theirs)]
+            verdicts = (None, None) if rule is None else (rule(ours), rule(theirs))
+            return extracted_runs.Figure(f"{target:g}%: {name}", limit, value(numbers[0], digits, scale, sign),
+                                         value(numbers[1], digits, scale, sign), *verdicts)
+        figures += [
+            row("VCTRL (V)", lambda r: r.vctrl, 4),
+            row("G1 duty (%)", lambda r: r.true, 2),
+            row("reported duty (%)", lambda r: r.reported, 2),
+            row("error, reported less true (points)", lambda r: r.error, 2, f"at most {ERROR_LIMIT:g} either way",
+                error_ok, sign=True),
+            row("change between the windows (points)", lambda r: r.reported - r.earlier, 3,
+                f"at most {SETTLED_LIMIT:g} either way", settled_ok, sign=True),
+        ]
+        if target == SWING_TARGET:
+            figures += [
+                row("lowest G1 peak (V)", lambda r: r.lowest_peak, 3, f"at least {SWING_FRACTION * VDD:.2f} V",
+                    swing_ok),
+                row("VDDL (V)", lambda r: r.vddl, 4),
+                row("VDDL current (uA)", lambda r: r.current, 1, scale=1e6),
+            ]
+        else:
+            figures.append(row("lowest G1 peak (V)", lambda r: r.lowest_peak, 3))
+    return figures
+
+
+def twins(design, name):
+    """The other candidates that render the same cells as this one."""
+    files = bench.cell_files(candidate_design(design, CANDIDATES[name]))
+    return [other for other in CANDIDATES
+            if other != name and bench.cell_files(candidate_design(design, CANDIDATES[other])) == files]
+
+
+def write_extracted(figures, name, layout, version, command, source, missing=(), same_cells=(), path=EXTRACTED):
+    corner, temp = EXTRACTED_CONDITION
+    same = f" ({', '.join(same_cells)} renders the same cells)" if same_cells else ""
+    method = [
+        f"We run the {corner} {temp} C case of the sense accuracy study for candidate {name}{same}, whose rendered "
+        "cells are the committed cells/*.spice, twice through the same deck, search and measurement code: once on "
+        "those schematic cells and once on the extracted `ook_pa`, `pa_switch` and `duty_loop` with wire R and C. "
+        "Each run sweeps VCTRL, interpolates to each target duty and makes its own settled runs, so VCTRL is found "
+        "afresh on each netlist and the figures compare at about the same G1 duty rather than the same VCTRL.",
+        "On the extracted netlist the deck's names move onto the flat cell: G1 and VDDL are read at their "
+        "labelled pieces `g1` and `vddl`, F at `xloop_f`, where the `.ic` also starts it. The other pieces of a "
+        "net that its wire resistance splits take their start from the operating point, because the runs do not "
+        "use `uic`. The VDDL current is read by the same 0 V source, placed between the extracted rppd and its "
+        f"VDDL piece. Runs are under build/studies/sense_accuracy/extracted/{layout.commit}/.",
+        "The schematic column is a run on the current cells. The committed results.md may come from older "
+        "netlists, as its header says, so its figures can differ from this column.",
+    ]
+    not_run = [f"{reason}." for reason in missing] + [
+        "The other corners and temperatures, and the other candidates: the extraction is of the committed design.",
+        "The ideal stand-in of the measurement check, which does not involve the cells.",
+    ]
+    extracted_runs.write(path, "Sense path accuracy on the extracted cells", command, version, layout, source,
+                         method, figures, not_run)
+
+
+def comparison(design, layout):
+    """The committed candidate, its design, and the metered cell files of both sides."""
+    name = committed_candidate(design)
+    candidate = candidate_design(design, CANDIDATES[name])
+    netlists = {"schematic": extracted_runs.Rendered(cell_files(candidate)),
+                "extracted": layout.with_file("ook_pa.spice", metered(layout["ook_pa.spice"]))}
+    return name, candidate, netlists
+
+
+def run_extracted(arguments, command):
+    layout = extracted_runs.load(arguments.extracted, arguments.layout_commit)
+    version = ngspice.version()
+    environment = jinja_environment(STUDY)
+    source = bench.source_commit()
+    design = design_file.load()
+    name, candidate, netlists = comparison(design, layout)
+    base = BUILD / "extracted" / layout.commit
+    with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
+        futures = {kind: pool.submit(run_condition, environment, candidate, files, name, EXTRACTED_CONDITION,
+                                     arguments.reuse, base / kind)
+                   for kind, files in netlists.items()}
+        results = {kind: future.result() for kind, future in futures.items()}
+    figures = extracted_figures(results["schematic"][1], results["extracted"][1],
+                                (results["schematic"][0], results["extracted"][0]))
+    missing = [not_reached(kind, points, readings) for kind, (points, readings) in results.items()]
+    write_extracted(figures, name, layout, version, command, source, [reason for reason in missing if reason],
+                    twins(design, name))
+    for figure in extracted_runs.misses(figures):
+        print(f"miss: {figure.name}: {figure.schematic} schematic, {figure.extracted} extracted")
+    print(f"wrote {EXTRACTED.relative_to(ROOT)}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Sense path accuracy against G1 duty, open loop on the board.")
     parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at a time")
@@ -522,10 +662,19 @@ def main():
                              "tt 27 C, ss 0 C and ff 85 C")
     parser.add_argument("--reuse", action="store_true",
                         help="read the log of an earlier run whose folder holds the same deck and cells")
+    parser.add_argument("--extracted", metavar="FOLDER",
+                        help="run the committed candidate at tt 27 C on these extracted netlists and on the "
+                             "schematic, and write extracted.md")
+    parser.add_argument("--layout-commit", help="commit of the extracted layout, if the folder name lacks it")
     arguments = parser.parse_args()
+    command = " ".join([COMMAND] + sys.argv[1:])
+    if arguments.extracted:
+        if arguments.candidate or arguments.full:
+            parser.error("--extracted runs the committed candidate alone")
+        run_extracted(arguments, command)
+        return
     names = arguments.candidate or list(CANDIDATES)
     full = arguments.full or names
-    command = " ".join([COMMAND] + sys.argv[1:])
 
     version = ngspice.version()
     environment = jinja_environment(STUDY)

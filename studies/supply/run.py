@@ -16,13 +16,14 @@ STUDY = Path(__file__).resolve().parent
 ROOT = STUDY.parents[1]
 sys.path.insert(0, str(ROOT))
 
-from pasizer import PasizerError, bench, ngspice, pulses  # noqa: E402
+from pasizer import PasizerError, bench, extracted_runs, ngspice, pulses  # noqa: E402
 from pasizer import design as design_file  # noqa: E402
 from pasizer.ngspice import SimulationError  # noqa: E402
 from pasizer.spice import environment as jinja_environment  # noqa: E402
 
 BUILD = ROOT / "build" / "studies" / "supply"
 RESULTS = STUDY / "results.md"
+EXTRACTED = STUDY / "extracted.md"
 COMMAND = "python3 studies/supply/run.py"
 WORKERS = 2
 
@@ -78,6 +79,22 @@ FIRST_CONDITIONS = (("tt", 27), ("ss", 0), ("ff", 85))
 # CLOSED-LOOP COMPARISON
 CLOSED_CONDITION = ("tt", 27)
 CLOSED_NODES = ("xblock.xloop.f", "xblock.xloop.t", "xblock.vddl", "vctrl")
+
+
+class NotReached(SimulationError):
+    """A sweep that ran but whose duty never rises through the target."""
+
+    def __init__(self, message, points):
+        super().__init__(message)
+        self.points = points
+
+    def describe(self):
+        ordered = sorted(self.points, key=lambda point: point.setting.vctrl)
+        highest = max(ordered, key=lambda point: (point.duty, -point.setting.vctrl))
+        found = (f"at most {highest.duty:.1f}% duty at G1 (at {highest.setting.vctrl:g} V)" if highest.duty > 0
+                 else "no pulse at G1")
+        return (f"ran VCTRL from {ordered[0].setting.vctrl:g} V to {ordered[-1].setting.vctrl:g} V and found "
+                f"{found}, so no VCTRL gives {TARGET:g}%")
 
 
 @dataclass(frozen=True)
@@ -242,9 +259,15 @@ def moves(run, reference):
     return run.highest - reference, reference - run.lowest
 
 
+def validity(run):
+    """The three conditions of a valid aggressor run."""
+    return {"aggressor": run.vdd_pp >= AGGRESSOR_MINIMUM, "settled": abs(run.vddl_drift) <= SETTLED_VDDL,
+            "regular": run.regular}
+
+
 def judge_aggressor(run, reference, rc=None):
     """Verdicts of one aggressor run. A void or unsettled run fails every rule."""
-    valid = run.vdd_pp >= AGGRESSOR_MINIMUM and abs(run.vddl_drift) <= SETTLED_VDDL and run.regular
+    valid = all(validity(run).values())
     up, down = moves(run, reference)
     verdicts = {
         "valid": valid,
@@ -287,7 +310,12 @@ def describe(condition):
     return f"{corner} {bench.PASSIVES[corner][0][4:]} {temp} C"
 
 
-def run_cached(folder, deck_name, deck, files, reuse):
+BOARD_INSTANCES = {"xblock": "ook_pa"}
+SWITCH_INSTANCES = {"xpa": "pa_switch"}
+
+
+def run_cached(folder, deck_name, deck, files, reuse, instances=BOARD_INSTANCES):
+    deck, files = extracted_runs.prepare(deck, files, instances)
     log = ngspice.earlier_log(folder, deck_name, deck, files) if reuse else None
     return log if log is not None else ngspice.run_deck(folder, deck_name, deck, files)
 
@@ -301,10 +329,11 @@ def sensitivity_variables(case, condition, settings):
         window_start=seconds(SETTLE_CYCLES * PERIOD))
 
 
-def run_settings(environment, folder, condition, settings, netlist, reuse=False):
+def run_settings(environment, folder, condition, settings, files, reuse=False):
+    """One run of the open-loop bench; files holds pa_switch.spice, rendered or extracted."""
     deck = environment.get_template("sensitivity.sp.j2").render(
         **sensitivity_variables(folder.name, condition, settings))
-    log = run_cached(folder, "sensitivity.sp", deck, {"pa_switch.spice": netlist}, reuse)
+    log = run_cached(folder, "sensitivity.sp", deck, files, reuse, SWITCH_INSTANCES)
     currents = settings_currents(log, len(settings))
     return [read_point(folder / f"g1_{k}.txt", setting, current)
             for k, (setting, current) in enumerate(zip(settings, currents))]
@@ -328,17 +357,17 @@ def final_settings(vctrl):
             Setting(vctrl, vdd=VDD_STEPS[0]), Setting(vctrl, vdd=VDD_STEPS[1])]
 
 
-def calibrate_condition(environment, condition, netlist, reuse):
-    folder = BUILD / "open_loop" / condition_name(condition)
-    points = run_settings(environment, folder / "coarse", condition, [Setting(v) for v in sweep()], netlist, reuse)
+def calibrate_condition(environment, condition, files, reuse, build=BUILD):
+    folder = build / "open_loop" / condition_name(condition)
+    points = run_settings(environment, folder / "coarse", condition, [Setting(v) for v in sweep()], files, reuse)
     extra = fine_values(points)
     if extra:
-        points += run_settings(environment, folder / "fine", condition, [Setting(v) for v in extra], netlist, reuse)
+        points += run_settings(environment, folder / "fine", condition, [Setting(v) for v in extra], files, reuse)
     vctrl = crossing(points)
     if vctrl is None:
-        raise SimulationError(f"{condition_name(condition)}: the duty never rises through {TARGET:g}%")
+        raise NotReached(f"{condition_name(condition)}: the duty never rises through {TARGET:g}%", points)
     vctrl = round(vctrl, 4)
-    final = run_settings(environment, folder / "steps", condition, final_settings(vctrl), netlist, reuse)
+    final = run_settings(environment, folder / "steps", condition, final_settings(vctrl), files, reuse)
     return summarize(condition, vctrl, final)
 
 
@@ -361,9 +390,9 @@ def calibrate(workers=WORKERS, reuse=False, design=None):
     """VCTRL at 25% for VDDL = 1.15 V and the open-loop supply slopes at every condition."""
     environment = jinja_environment(STUDY)
     design = design or design_file.load()
-    netlist = cell_files(design)["pa_switch.spice"]
+    files = {"pa_switch.spice": cell_files(design)["pa_switch.spice"]}
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {condition: pool.submit(calibrate_condition, environment, condition, netlist, reuse)
+        futures = {condition: pool.submit(calibrate_condition, environment, condition, files, reuse)
                    for condition in bench.conditions()}
         table = {condition: future.result() for condition, future in futures.items()}
     return table
@@ -459,15 +488,15 @@ CLOSED_TAIL = 40e-9  # averaged at the end of the settling run
 CLOSED_DRIFT = 2e-3  # V of VCTRL between the two halves of the tail
 
 
-def closed_loop(design, name, load, calibration, reuse=False):
+def closed_loop(design, name, load, calibration, reuse=False, files=None, build=BUILD):
     """Settle the loop without the aggressor, then run the aggressor from the settled nodes."""
     environment = jinja_environment(STUDY)
     condition = CLOSED_CONDITION
-    files = ook_pa_files(design, CANDIDATES[name])
+    files = ook_pa_files(design, CANDIDATES[name]) if files is None else files
     quarter = load.vddl * TARGET / 100
     start_values = {"vctrl": calibration[condition]["vctrl"], "xblock.xloop.f": quarter,
                     "xblock.xloop.t": quarter, "xblock.vddl": load.vddl}
-    folder = BUILD / "closed_loop" / name / "settle"
+    folder = build / "closed_loop" / name / "settle"
     deck = board_deck(environment, "closed_loop_settle", design, condition, None, start_values, aggressor=False,
                       start=CLOSED_SETTLE - CLOSED_TAIL, stop=CLOSED_SETTLE, probes=LOOP_PROBES)
     log = run_cached(folder, "board.sp", deck, files, reuse)
@@ -481,7 +510,7 @@ def closed_loop(design, name, load, calibration, reuse=False):
     time, values = pulses.read_waveform(folder / "g1.txt")
     duty = pulses.pulse_train(time, values, LEVEL, PERIOD, math.floor(CLOSED_TAIL / PERIOD) - 1).duty
     initial = {node: value for node, (value, _) in settled.items()}
-    run = run_aggressor(environment, BUILD / "closed_loop" / name / "aggressor", design, files, condition, None,
+    run = run_aggressor(environment, build / "closed_loop" / name / "aggressor", design, files, condition, None,
                         initial, reuse)
     return settled, duty, run
 
@@ -694,6 +723,174 @@ def load_study():
     return module
 
 
+# EXTRACTED CELLS
+@dataclass(frozen=True)
+class Case:
+    """The tt 27 C case on one netlist."""
+    calibration: dict  # open-loop row, as summarize gives it
+    load: object  # full load without the aggressor, from studies/vddl_load
+    run: AggressorRun
+    rc: float
+    closed: tuple = None  # settled nodes, settled duty and aggressor run of the closed loop, if run
+    missing: str = ""  # why the runs were not made
+
+
+def pair(first, second, digits):
+    return f"{first:.{digits}f} / {second:.{digits}f}"
+
+
+def extracted_figures(schematic, layout, drop_rule):
+    """Figures of the two tt 27 C cases. schematic, layout: Case; drop_rule: the full-load drop's own judge."""
+
+    def row(name, text, limit="", rule=None):
+        # A case without runs reads "-" and misses every rule
+        texts = ["-" if case.missing else text(case) for case in (schematic, layout)]
+        verdicts = [None if rule is None else bool(not case.missing and rule(case)) for case in (schematic, layout)]
+        return extracted_runs.Figure(name, limit, *texts, *verdicts)
+
+    def verdicts(case):
+        return judge_aggressor(case.run, case.load.duty, case.rc)
+
+    def budget(case):
+        value = case.calibration["budget"]
+        return "none" if value is None else ("any" if math.isinf(value) else f"{value * 1e3:.0f}")
+
+    def predicted(case):
+        slopes = case.calibration
+        return predicted_move(slopes["vddl_steepest"], case.run.vddl_pp, slopes["vdd_steepest"], case.run.vdd_pp)
+
+    def meets(case):
+        return drop_rule(case.load) and verdicts(case)["move"]
+    figures = [
+        row("open loop: VCTRL at 25% (V)", lambda c: f"{c.calibration['vctrl']:.4f}"),
+        row("open loop: duty at the set point (%)", lambda c: f"{c.calibration['duty']:.2f}",
+            f"{TARGET:g} within {SET_TOLERANCE:g}, one pulse a period", lambda c: c.calibration["on_target"]),
+        row("open loop: duty at VDDL 1.10 / 1.20 V (%)",
+            lambda c: pair(c.calibration["duties"][1], c.calibration["duties"][2], 2)),
+        row("open loop: VDDL slope, whole step / steeper half (points per 10 mV)",
+            lambda c: f"{c.calibration['vddl_slope']:+.3f} / {c.calibration['vddl_steepest']:.3f}"),
+        row("open loop: duty at VDD 1.15 / 1.25 V (%)",
+            lambda c: pair(c.calibration["duties"][3], c.calibration["duties"][4], 2)),
+        row("open loop: VDD slope, whole step / steeper half (points per 10 mV)",
+            lambda c: f"{c.calibration['vdd_slope']:+.3f} / {c.calibration['vdd_steepest']:.3f}"),
+        row("open loop: VDDL current (uA)", lambda c: f"{c.calibration['supply'] * 1e6:.0f}"),
+        row("open loop: VDD part at 100 mV (points)",
+            lambda c: f"{c.calibration['vdd_steepest'] * AGGRESSOR_PP * 100:.2f}"),
+        row("open loop: VDDL ripple allowed (mV)", budget),
+        row("full-load drop without the aggressor (mV)", lambda c: f"{c.load.drop * 1e3:.1f}",
+            "at most 100 mV, settled", lambda c: drop_rule(c.load)),
+        row("duty without the aggressor (%)", lambda c: f"{c.load.duty:.2f}"),
+        row("aggressor: mean duty (%)", lambda c: f"{c.run.duty:.2f}"),
+        row("aggressor: narrowest / widest period (%)", lambda c: pair(c.run.lowest, c.run.highest, 2)),
+        row("aggressor: move down / up (points)", lambda c: pair(*reversed(moves(c.run, c.load.duty)), 2),
+            f"at most {MOVE_LIMIT:g} either way, valid run", lambda c: verdicts(c)["move"]),
+        row("aggressor: swing, measured / from the slopes (points)",
+            lambda c: pair(c.run.highest - c.run.lowest, predicted(c), 2)),
+        row("aggressor at vdd (mV)", lambda c: f"{c.run.vdd_pp * 1e3:.1f}",
+            f"at least {AGGRESSOR_MINIMUM * 1e3:g} mV", lambda c: validity(c.run)["aggressor"]),
+        row("aggressor: VDDL ripple (mV)", lambda c: f"{c.run.vddl_pp * 1e3:.1f}",
+            f"within {RIPPLE_TOLERANCE:.0%} of the RC hand figure, valid run",
+            lambda c: verdicts(c)["ripple_check"]),
+        row("aggressor: RC hand figure (mV)", lambda c: f"{hand_ripple(c.rc, c.run.vdd_pp) * 1e3:.1f}"),
+        row("aggressor: VDDL mean (V)", lambda c: f"{c.run.vddl_mean:.4f}"),
+        row("aggressor: VDDL drift (mV)", lambda c: f"{c.run.vddl_drift * 1e3:+.2f}",
+            f"at most {SETTLED_VDDL * 1e3:g} mV either way", lambda c: validity(c.run)["settled"]),
+        row("aggressor: one G1 pulse in every RF period", lambda c: "yes" if c.run.regular else "no",
+            "yes", lambda c: validity(c.run)["regular"]),
+        row("meets every rule at tt 27 C", lambda c: "yes" if meets(c) else "no", "drop and move rules", meets),
+    ]
+    if schematic.closed is not None or layout.closed is not None:
+        figures += closed_figures(schematic, layout)
+    return figures
+
+
+def closed_figures(schematic, layout):
+    def row(name, text, limit="", rule=None):
+        sides = (schematic.closed, layout.closed)
+        texts = ["-" if closed is None else text(closed) for closed in sides]
+        verdicts = [None if rule is None else bool(closed is not None and rule(closed)) for closed in sides]
+        return extracted_runs.Figure(f"closed loop: {name}", limit, *texts, *verdicts)
+    figures = [row(f"settled {node} (V)", lambda closed, node=node: f"{closed[0][node][0]:.4f}")
+               for node in CLOSED_NODES]
+    figures += [
+        row("VCTRL change between the halves of the tail (mV)", lambda closed: f"{closed[0]['vctrl'][1] * 1e3:+.2f}",
+            f"at most {CLOSED_DRIFT * 1e3:g} mV either way, else the comparison is rough",
+            lambda closed: abs(closed[0]["vctrl"][1]) <= CLOSED_DRIFT),
+        row("settled duty (%)", lambda closed: f"{closed[1]:.2f}"),
+        row("narrowest / widest period under the aggressor (%)",
+            lambda closed: pair(closed[2].lowest, closed[2].highest, 2)),
+        row("move down / up (points)", lambda closed: pair(*reversed(moves(closed[2], closed[1])), 2),
+            f"at most {MOVE_LIMIT:g} either way, valid run",
+            lambda closed: judge_aggressor(closed[2], closed[1])["move"]),
+    ]
+    return figures
+
+
+def write_extracted(figures, name, layout, version, command, source, closed, missing=(), path=EXTRACTED):
+    method = [
+        f"We run the study's tt 27 C cases of candidate {name}, whose rendered `ook_pa` is the committed one, "
+        "through the same decks and code on the schematic cells and on the extracted `ook_pa`, `pa_switch` and "
+        "`duty_loop` with wire R and C: the open-loop bench on `pa_switch` alone, the full-load run without the "
+        "aggressor of studies/vddl_load, and the aggressor run with VCTRL held at each side's own open-loop 25% "
+        "value. G1, VDDL and the nodes of the loop are read at their labelled pieces (`g1`, `vddl`, `xloop_f`, "
+        "`xloop_t`), where the `.ic` also starts them; the other pieces of a net take their start from the "
+        "operating point. R and C of the hand ripple figure come from the passives bench, which holds no cell, "
+        "so both sides use the same RC. "
+        f"Runs are under build/studies/supply/extracted/{layout.commit}/ and "
+        f"build/studies/vddl_load/extracted/{layout.commit}/.",
+        "The schematic column is a run on the current cells. The committed results.md may come from older "
+        "netlists, as its header says, so its figures can differ from this column.",
+    ]
+    not_run = [f"{reason}." for reason in missing] + [
+        "The other corners and temperatures, and the candidates with more gates: the extraction is of the "
+        "committed filter.",
+    ]
+    if not closed:
+        not_run.append("The closed-loop comparison, which runs only with --closed-loop.")
+    extracted_runs.write(path, "Supply aggressor on the extracted cells", command, version, layout, source,
+                         method, figures, not_run)
+
+
+def run_extracted(arguments, command):
+    layout = extracted_runs.load(arguments.extracted, arguments.layout_commit)
+    version = ngspice.version()
+    source = bench.source_commit()
+    design = design_file.load()
+    vddl_load = load_study()
+    name = vddl_load.committed_candidate(design)
+    kinds = vddl_load.netlists(design, name, layout)
+    cases, passives = vddl_load.extracted_cases(design, name, kinds, layout.commit, arguments.workers,
+                                                arguments.reuse, static=False)
+    rc = vddl_load.filter_figures(vddl_load.top_of(design, name), passives, name)["rc"]
+    environment = jinja_environment(STUDY)
+    condition = CLOSED_CONDITION
+
+    def job(kind):
+        case = cases[kind]
+        if case.missing:
+            return Case(None, None, None, rc, missing=case.missing.replace("load runs", "load and aggressor runs"))
+        build = BUILD / "extracted" / layout.commit / kind
+        vctrl = case.calibration["vctrl"]
+        run = run_aggressor(environment, build / "aggressor" / name / condition_name(condition), design,
+                            kinds[kind], condition, vctrl, {"xblock.vddl": start_vddl(case.full.vddl, rc)},
+                            arguments.reuse)
+        closed = None
+        if arguments.closed_loop:
+            closed = closed_loop(design, name, case.full, {condition: case.calibration}, arguments.reuse,
+                                 kinds[kind], build)
+        return Case(case.calibration, case.full, run, rc, closed)
+    with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
+        futures = {kind: pool.submit(job, kind) for kind in kinds}
+        done = {kind: future.result() for kind, future in futures.items()}
+    figures = extracted_figures(done["schematic"], done["extracted"],
+                                lambda load: vddl_load.judge_drop(load, vddl_load.DROP_CONDITION))
+    missing = [case.missing for case in done.values() if case.missing]
+    write_extracted(figures, name, layout, version, command, source, arguments.closed_loop, missing)
+    for figure in extracted_runs.misses(figures):
+        print(f"miss: {figure.name}: {figure.schematic} schematic, {figure.extracted} extracted")
+    print(f"wrote {EXTRACTED.relative_to(ROOT)}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Open-loop supply sensitivity and the supply aggressor on ook_pa.")
     parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at a time")
@@ -705,7 +902,16 @@ def main():
     parser.add_argument("--reuse", action="store_true",
                         help="read the log of an earlier run whose folder holds the same deck and netlists")
     parser.add_argument("--netlists", help="folder whose pa_switch.spice and duty_loop.spice replace the rendered ones")
+    parser.add_argument("--extracted", metavar="FOLDER",
+                        help="run the committed candidate's tt 27 C cases on these extracted netlists and on the "
+                             "schematic, and write extracted.md")
+    parser.add_argument("--layout-commit", help="commit of the extracted layout, if the folder name lacks it")
     arguments = parser.parse_args()
+    if arguments.extracted:
+        if arguments.netlists or arguments.candidate or arguments.first:
+            parser.error("--extracted runs the committed candidate at tt 27 C on the extracted netlists alone")
+        run_extracted(arguments, " ".join([COMMAND] + sys.argv[1:]))
+        return
     names = arguments.candidate or list(CANDIDATES)
     if arguments.netlists:
         pin(arguments.netlists)

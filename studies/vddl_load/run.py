@@ -14,7 +14,7 @@ STUDY = Path(__file__).resolve().parent
 ROOT = STUDY.parents[1]
 sys.path.insert(0, str(ROOT))
 
-from pasizer import PasizerError, bench, ngspice, pulses  # noqa: E402
+from pasizer import PasizerError, bench, extracted_runs, ngspice, pulses  # noqa: E402
 from pasizer import design as design_file  # noqa: E402
 from pasizer.ngspice import SimulationError  # noqa: E402
 from pasizer.spice import environment as jinja_environment  # noqa: E402
@@ -26,6 +26,7 @@ _spec.loader.exec_module(supply)
 
 BUILD = ROOT / "build" / "studies" / "vddl_load"
 RESULTS = STUDY / "results.md"
+EXTRACTED = STUDY / "extracted.md"
 SUMMARY = BUILD / "load.json"
 COMMAND = "python3 studies/vddl_load/run.py"
 WORKERS = 2
@@ -166,10 +167,7 @@ def run_passives(environment, condition, design, names, reuse=False):
 
 def sensed(netlist):
     """ook_pa with a zero-volt source in series with the VDDL resistor."""
-    original = "XRL VDD VDDL VSS rppd"
-    if netlist.count(original) != 1:
-        raise PasizerError("cannot find the VDDL resistor in ook_pa")
-    return netlist.replace(original, "VSENSE VDDLS VDDL 0\nXRL VDD VDDLS VSS rppd")
+    return extracted_runs.meter_vddl(netlist, "VSENSE", "VDDLS")
 
 
 def load_deck(environment, case, design, condition, vctrl, data, initial, start, stop, sense=False):
@@ -374,6 +372,156 @@ def write_results(design, version, table, passives, checks, names, seconds_taken
     RESULTS.write_text("\n".join(lines) + "\n")
 
 
+# EXTRACTED CELLS
+@dataclass(frozen=True)
+class Case:
+    """The tt 27 C case on one netlist: open-loop VCTRL, full load, DATA low and the drop check."""
+    calibration: dict = None  # None when the open-loop bench finds no VCTRL for 25%
+    full: Load = None
+    static: Load = None
+    checked: Load = None  # full load again, with the sense source
+    current: float = None  # mean VDDL current of the drop check, A
+    missing: str = ""  # why the runs after the open-loop bench were not made
+
+
+def committed_candidate(design):
+    """The filter candidate whose rendered ook_pa is the committed one, which the layout was drawn from."""
+    for name in supply.CANDIDATES:
+        if not extracted_runs.committed_differences(supply.ook_pa_files(design, supply.CANDIDATES[name])):
+            return name
+    raise PasizerError("no filter candidate renders the committed cells")
+
+
+def netlists(design, name, layout):
+    """Rendered and extracted cell files of the committed candidate."""
+    if supply.PINNED:
+        raise PasizerError("--netlists and --extracted do not go together")
+    return {"schematic": extracted_runs.Rendered(supply.ook_pa_files(design, supply.CANDIDATES[name])),
+            "extracted": layout}
+
+
+def calibrations(kinds, commit, workers, reuse=False):
+    """Open-loop row at 25% on each netlist by the supply study's own bench, or the sweep that found none."""
+    environment = jinja_environment(supply.STUDY)
+
+    def calibrate(files, build):
+        try:
+            return supply.calibrate_condition(environment, DROP_CONDITION, files, reuse, build)
+        except supply.NotReached as missing:
+            return missing
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {kind: pool.submit(calibrate, files, supply.BUILD / "extracted" / commit / kind)
+                   for kind, files in kinds.items()}
+        return {kind: future.result() for kind, future in futures.items()}
+
+
+def extracted_cases(design, name, kinds, commit, workers, reuse=False, static=True):
+    """Calibration, then full load, DATA low and the drop check of each netlist at tt 27 C."""
+    environment = jinja_environment(STUDY)
+    condition = DROP_CONDITION
+    passives = run_passives(environment, condition, design, list(supply.CANDIDATES), reuse)
+    figures = filter_figures(top_of(design, name), passives, name)
+    calibration = calibrations(kinds, commit, workers, reuse)
+    cases = {kind: Case(missing=f"On the {kind} `pa_switch` the open-loop bench {row.describe()}; the load runs "
+                                "were not made")
+             for kind, row in calibration.items() if isinstance(row, supply.NotReached)}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {}
+        for kind, files in kinds.items():
+            if kind in cases:
+                continue
+            vctrl = calibration[kind]["vctrl"]
+            initial = initial_vddl(calibration[kind], figures["resistance"], design)
+            base = BUILD / "extracted" / commit / kind
+            folder = base / name / supply.condition_name(condition)
+            futures[(kind, "full")] = pool.submit(run_full_load, environment, folder / "full", design, files,
+                                                  condition, vctrl, initial, figures["rc"], reuse)
+            if static:
+                futures[(kind, "static")] = pool.submit(run_static, environment, folder / "static", design, files,
+                                                        condition, vctrl, reuse)
+                metered = extracted_runs.with_file(files, "ook_pa.spice", sensed(files["ook_pa.spice"]))
+                futures[(kind, "checked")] = pool.submit(run_full_load, environment, base / "drop_check" / name,
+                                                         design, metered, condition, vctrl, initial, figures["rc"],
+                                                         reuse, sense=True)
+        done = {key: future.result() for key, future in futures.items()}
+    for kind in kinds:
+        if kind in cases:
+            continue
+        checked, current = done[(kind, "checked")] if static else (None, None)
+        cases[kind] = Case(calibration[kind], done[(kind, "full")][0], done.get((kind, "static")), checked, current)
+    return cases, passives
+
+
+def extracted_figures(schematic, layout, resistance):
+    """Figures of the two tt 27 C cases. schematic, layout: Case; resistance of the VDDL rppd alone, ohm."""
+    value = extracted_runs.value
+
+    def row(name, read, digits, limit="", rule=None, scale=1.0, sign=False):
+        # A case without runs reads "-" and misses every rule
+        numbers = [None if case.missing else read(case) for case in (schematic, layout)]
+        verdicts = [None if rule is None else bool(not case.missing and rule(case)) for case in (schematic, layout)]
+        return extracted_runs.Figure(name, limit, value(numbers[0], digits, scale, sign),
+                                     value(numbers[1], digits, scale, sign), *verdicts)
+    return [
+        row("VCTRL at 25% in the open-loop bench (V)", lambda c: c.calibration["vctrl"], 4),
+        row("full-load drop (mV)", lambda c: c.full.drop, 1, f"at most {DROP_LIMIT * 1e3:g} mV, settled",
+            lambda c: judge_drop(c.full, DROP_CONDITION), scale=1e3),
+        row("drift of the drop over the window (mV)", lambda c: c.full.drift, 2,
+            f"at most {SETTLED_DROP * 1e3:g} mV either way", lambda c: c.full.settled, scale=1e3, sign=True),
+        row("VDDL at full load (V)", lambda c: c.full.vddl, 4),
+        row("duty at full load (%)", lambda c: c.full.duty, 2),
+        row("drop with DATA low (mV)", lambda c: c.static.drop, 1, scale=1e3),
+        row("ON/OFF step (mV)", lambda c: c.full.drop - c.static.drop, 1, scale=1e3),
+        row("mean VDDL current of the drop check (uA)", lambda c: c.current, 1, scale=1e6),
+        row("hand drop, current times R (mV)", lambda c: c.current * resistance, 1, scale=1e3),
+        row("drop of the drop check (mV)", lambda c: c.checked.drop, 1,
+            f"within {DROP_TOLERANCE:.0%} of the hand drop",
+            lambda c: judge_hand_drop(c.checked.drop, c.current, resistance), scale=1e3),
+    ]
+
+
+def write_extracted(figures, name, layout, resistance, version, command, source, missing=(), path=EXTRACTED):
+    method = [
+        f"We run the study's tt 27 C cases of candidate {name}, whose rendered `ook_pa` is the committed one, "
+        "through the same decks and code on the schematic cells and on the extracted `ook_pa`, `pa_switch` and "
+        "`duty_loop` with wire R and C. VCTRL comes from the open-loop bench of studies/supply at tt 27 C, run on "
+        "the `pa_switch` of the same netlist, so each side holds its own 25% value. VDDL is read at its labelled "
+        "piece `vddl`, where the `.ic` also starts it; the other pieces of the net take their start from the "
+        "operating point. The drop check's 0 V source sits between the extracted rppd and its VDDL piece. "
+        f"Runs are under build/studies/vddl_load/extracted/{layout.commit}/ and "
+        f"build/studies/supply/extracted/{layout.commit}/.",
+        f"The hand drop is the mean VDDL current times {resistance:.1f} ohm, the DC resistance of the rppd alone "
+        "from the passives bench. On the extracted netlist the drop also holds the wire resistance between VDD, "
+        "the rppd and the VDDL label.",
+        "The schematic column is a run on the current cells. The committed results.md may come from older "
+        "netlists, as its header says, so its figures can differ from this column.",
+    ]
+    not_run = [f"{reason}." for reason in missing] + [
+        "The other corners and temperatures, and the candidates with more gates: the extraction is of the "
+        "committed filter.",
+        "The passives bench, which does not involve the cells.",
+    ]
+    extracted_runs.write(path, "VDDL drop on the extracted cells", command, version, layout, source, method,
+                         figures, not_run)
+
+
+def run_extracted(arguments, command):
+    layout = extracted_runs.load(arguments.extracted, arguments.layout_commit)
+    version = ngspice.version()
+    source = bench.source_commit()
+    design = design_file.load()
+    name = committed_candidate(design)
+    cases, passives = extracted_cases(design, name, netlists(design, name, layout), layout.commit,
+                                      arguments.workers, arguments.reuse)
+    resistance = passives.resistances[name]
+    figures = extracted_figures(cases["schematic"], cases["extracted"], resistance)
+    missing = [case.missing for case in cases.values() if case.missing]
+    write_extracted(figures, name, layout, resistance, version, command, source, missing)
+    for figure in extracted_runs.misses(figures):
+        print(f"miss: {figure.name}: {figure.schematic} schematic, {figure.extracted} extracted")
+    print(f"wrote {EXTRACTED.relative_to(ROOT)}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="VDDL drop of ook_pa at full load and with the driver static.")
     parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at a time")
@@ -382,7 +530,16 @@ def main():
     parser.add_argument("--reuse", action="store_true",
                         help="read the log of an earlier run whose folder holds the same deck and netlists")
     parser.add_argument("--netlists", help="folder whose pa_switch.spice and duty_loop.spice replace the rendered ones")
+    parser.add_argument("--extracted", metavar="FOLDER",
+                        help="run the committed candidate's tt 27 C cases on these extracted netlists and on the "
+                             "schematic, and write extracted.md")
+    parser.add_argument("--layout-commit", help="commit of the extracted layout, if the folder name lacks it")
     arguments = parser.parse_args()
+    if arguments.extracted:
+        if arguments.netlists or arguments.candidate:
+            parser.error("--extracted runs the committed candidate on the extracted netlists alone")
+        run_extracted(arguments, " ".join([COMMAND] + sys.argv[1:]))
+        return
     names = arguments.candidate or list(supply.CANDIDATES)
     if arguments.netlists:
         supply.pin(arguments.netlists)
