@@ -862,7 +862,9 @@ Layout
 
 Step 4 drew ``duty_loop`` and ``ook_pa`` (README, section "Layout"). Three
 faults of the netlists or of the drawing showed up in the first ``signoff run``
-of the new cells and were fixed before the layout was committed.
+of the new cells and were fixed before the layout was committed (L1 to L3).
+The first runs of the studies on the extracted cells found the fourth (L4),
+which the layout reduces but does not remove.
 
 .. list-table::
    :header-rows: 1
@@ -907,4 +909,28 @@ of the new cells and were fixed before the layout was committed.
      - The upper rppd of a turned pair carries its guard vias on the other
        side, which its straps do not cross.
      - lvs of ``duty_loop`` and ``ook_pa``; ``tests/test_loop_layout.py``
+   * - L4
+     - The wiring of the driver's front end slows the starved first stage
+     - The layout of commit 84ff154 put 24.5 fF of wiring on the NAND output,
+       15.8 fF on D1 and 13.6 fF on the rise-time PMOS drain RS, against
+       about 5 fF of device load on each, because every device sat in its own
+       guard ring and every net went through channels above the tallest
+       device. On the extracted ``ook_pa`` G1 gave no pulse at any VCTRL at
+       tt 27 C, so the loop could not lock (sense accuracy and loop studies,
+       extracted runs). After the fix (layout of commit ff3fc53) the wiring is
+       12.0 fF on NANDO, 9.0 fF on D1 and 8.8 fF on RS, and the extracted
+       ``pa_switch`` alone reaches 25% at VCTRL 1.009 V against 0.769 V on
+       the schematic at tt 27 C, 0.750 V against 0.610 V at ff 85 C, and not
+       at all up to 1.10 V at ss 0 C (0.952 V on the schematic). With the
+       wiring of the front-end nets scaled to a quarter, 25% comes at 0.688 V
+       at tt 27 C.
+     - high
+     - Tracks packed over what lies under them, the NAND and the rise-time
+       PMOS next to the first stage, the driver's devices in fingers of at
+       most 4 um. Open: the front end is sized for the wiring it gets, which
+       the chain model of the next step (*onenodepasizer architecture*,
+       "The sizing tool") must take in; listed as
+       ``miss:layout:driver_wiring``.
+     - ``studies/driver_wiring/results.md`` (run on the layout of commit
+       ff3fc53); the ``extracted.md`` of the loop studies
 
