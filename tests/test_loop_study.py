@@ -427,6 +427,14 @@ def test_extracted_rules_just_past_each_limit(powerup, name, ok):
     assert all(verdicts[f"{start}: {name}"] is ok for start in ("from the rails", "filter high", "vctrl high"))
 
 
+@pytest.mark.parametrize("duty, ok", [(24.0, True), (23.99, False), (26.0, True), (26.01, False)])
+def test_extracted_block_and_settling_rules_need_the_lock(duty, ok):
+    verdicts = _verdicts(_side(_powerup(duty, duty, 8e-9)))
+    for start in ("from the rails", "filter high", "vctrl high"):
+        assert verdicts[f"{start}: last block less the one before (points)"] is ok
+        assert verdicts[f"{start}: settling (ns)"] is ok
+
+
 @pytest.mark.parametrize("largest, ok", [(35.0, True), (35.01, False)])
 def test_extracted_clamp_rule_just_past_the_limit(largest, ok):
     powerup = loop_study.Powerup(25.0, 25.0, 5e-7, 1.15, 0.2875, 0.288, 0.75, (), largest=largest)
@@ -476,6 +484,8 @@ def test_loop_that_does_not_lock_gives_no_control_gain_or_margin(monkeypatch):
     assert verdicts["control gain (points per 10 mV)"] == ("-", None)
     assert verdicts["phase margin, loop opened at the VCTRL port (deg)"] == ("-", False)
     assert verdicts["from the rails: lock error (points)"] == ("-25.00", False)
+    assert verdicts["from the rails: last block less the one before (points)"] == ("+0.00", False)
+    assert verdicts["from the rails: settling (ns)"] == ("8", False)
 
 
 def test_port_run_that_drifts_gives_no_margin(monkeypatch):

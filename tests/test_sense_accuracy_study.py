@@ -158,6 +158,60 @@ def test_sweep_values_cover_the_guesses():
     assert all(b - a == pytest.approx(0.02) for a, b in zip(values, values[1:]))
 
 
+def test_extension_stops_at_the_top():
+    assert run.extension(SWEEP, targets=(40.0,), step=0.02, count=3, top=0.79) == pytest.approx([0.78])
+    assert run.extension(SWEEP, targets=(40.0,), step=0.02, count=3, top=0.76) == []
+
+
+def test_extension_rounds_reach_the_supply():
+    assert run.extension_rounds(run.sweep_values(("tt", 27))) == 6
+    assert run.extension_rounds([0.5, 1.19]) == run.EXTENSIONS
+
+
+def onset_duty(onset):
+    """G1 duty of a stand-in block: no pulse below the onset, then 15% rising 5 points per 20 mV."""
+    def duty(vctrl):
+        return 0.0 if vctrl < onset else 15.0 + (vctrl - onset) * 250
+    return duty
+
+
+def search(monkeypatch, tmp_path, onset):
+    """VCTRL values swept and readings of run_condition at tt 27 C on the stand-in block."""
+    duty = onset_duty(onset)
+    swept = []
+
+    def sweep(environment, folder, condition, design, files, values, reuse=False):
+        swept.extend(values)
+        return [sweep_point(value, duty(value)) for value in values]
+
+    def settled(environment, folder, condition, design, files, vctrl, filter_start, reuse=False):
+        return run.Reading(round(vctrl, 4), duty(vctrl), duty(vctrl), duty(vctrl), 1.2, 1.1, 300e-6)
+    monkeypatch.setattr(run, "run_sweep", sweep)
+    monkeypatch.setattr(run, "run_settled", settled)
+    _, readings = run.run_condition(None, None, None, "present", ("tt", 27), build=tmp_path)
+    return swept, readings
+
+
+def test_search_goes_on_up_to_the_supply(monkeypatch, tmp_path):
+    # 30% at 1.195 V, between the last two steps below the supply
+    swept, readings = search(monkeypatch, tmp_path, 1.135)
+    assert max(swept) == pytest.approx(run.VDD)
+    for target in run.TARGETS:
+        assert readings[target].true == pytest.approx(target, abs=0.01)
+    figures = run.extracted_figures(readings, readings)
+    assert verdicts(figures, "30%: error, reported less true (points)") == (True, True)
+
+
+def test_target_just_past_the_supply_is_not_reached(monkeypatch, tmp_path):
+    # 30% at 1.215 V, one step past the supply
+    swept, readings = search(monkeypatch, tmp_path, 1.155)
+    assert max(swept) == pytest.approx(run.VDD)
+    assert readings[30.0] is None and readings[25.0].true == pytest.approx(25.0, abs=0.01)
+    figures = run.extracted_figures(readings, readings)
+    assert verdicts(figures, "30%: error, reported less true (points)") == (False, False)
+    assert verdicts(figures, "25%: error, reported less true (points)") == (True, True)
+
+
 def test_correction_along_the_slope():
     # Four points short at 0.25 points per mV gives 16 mV more, with F raised along the sense slope
     vctrl, start = run.correction(reading(true=21.0, reported=21.5), 25.0, SWEEP)

@@ -83,6 +83,43 @@ def test_fine_values_inside_the_bracket():
     assert run.fine_values(list(reversed(SWEEP)), step=0.01) == pytest.approx([0.56, 0.57, 0.58, 0.59])
 
 
+def test_upper_values_up_to_the_supply():
+    assert run.upper_values(SWEEP, target=45.0, top=0.80, step=0.05) == pytest.approx([0.70, 0.75, 0.80])
+    assert run.upper_values(SWEEP, target=45.0, top=0.79, step=0.05) == pytest.approx([0.70, 0.75])
+    assert run.upper_values(SWEEP) == []
+    assert run.upper_values([point(0.50, 0.0), point(0.55, 30.0)]) == []
+
+
+def calibrated(monkeypatch, tmp_path, onset):
+    """Open-loop calibration at tt 27 C of a stand-in switch: no pulse below the onset, then 10% rising
+    5 points per 10 mV; and the VCTRL values it ran."""
+    ran = []
+
+    def settings(environment, folder, condition, chosen, files, reuse=False):
+        ran.extend(setting.vctrl for setting in chosen)
+        return [point(setting.vctrl, 0.0 if setting.vctrl < onset else 10.0 + (setting.vctrl - onset) * 500)
+                for setting in chosen]
+    monkeypatch.setattr(run, "run_settings", settings)
+    try:
+        return run.calibrate_condition(None, ("tt", 27), None, False, tmp_path), ran
+    except run.NotReached as missing:
+        return missing, ran
+
+
+def test_sweep_goes_on_up_to_the_supply(monkeypatch, tmp_path):
+    # 25% at 1.19 V, inside the last coarse step below the supply
+    row, ran = calibrated(monkeypatch, tmp_path, 1.16)
+    assert row["vctrl"] == pytest.approx(1.19) and max(ran) == pytest.approx(run.VDD)
+
+
+def test_target_just_past_the_supply_is_not_reached(monkeypatch, tmp_path):
+    # 25% at 1.21 V
+    missing, ran = calibrated(monkeypatch, tmp_path, 1.18)
+    assert isinstance(missing, run.NotReached) and max(ran) == pytest.approx(run.VDD)
+    assert missing.describe() == ("ran VCTRL from 0.45 V to 1.2 V and found at most 20.0% duty at G1 (at 1.2 V), "
+                                  "so no VCTRL gives 25%")
+
+
 # SENSITIVITY
 def test_slope_hand_value_and_sign():
     # 2.46 points over 100 mV is 0.246 points per 10 mV, and a falling duty gives a negative slope

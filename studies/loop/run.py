@@ -530,11 +530,16 @@ def run_extracted(pool, environment, design, sides, reuse):
     return found
 
 
-def compared(name, limit, rule, form, values):
-    """One figure of both sides; a side that gave no value misses the rule."""
+def compared(name, limit, rule, form, values, judged=(True, True)):
+    """One figure of both sides; a side that gave no value, or that judged marks False, misses the rule."""
     texts = ["-" if value is None else format(value, form) for value in values]
-    verdicts = [None if rule is None else value is not None and bool(rule(value)) for value in values]
+    verdicts = [None if rule is None else value is not None and bool(rule(value)) and bool(ok)
+                for value, ok in zip(values, judged)]
     return extracted_runs.Figure(name, limit, *texts, *verdicts)
+
+
+def locked(powerup):
+    return abs(lock_error(powerup)) <= LOCK_BAND
 
 
 def extracted_figures(schematic, extracted):
@@ -544,15 +549,18 @@ def extracted_figures(schematic, extracted):
         sides = schematic["powerups"][start], extracted["powerups"][start]
         title = "from the rails" if start == "rails" else start.replace("_", " ")
 
-        def add(name, read, form, limit="", rule=None):
-            figures.append(compared(f"{title}: {name}", limit, rule, form, [read(side) for side in sides]))
+        def add(name, read, form, limit="", rule=None, judged=(True, True)):
+            figures.append(compared(f"{title}: {name}", limit, rule, form, [read(side) for side in sides], judged))
 
+        # A loop that never locks sits still at a rail, so its block change and settling read well; they
+        # count only once the loop has locked
+        held = [locked(side) for side in sides]
         add("duty (%)", lambda p: p.duty, ".2f")
         add("lock error (points)", lock_error, "+.2f", f"within {LOCK_BAND:g}", lambda value: abs(value) <= LOCK_BAND)
         add("last block less the one before (points)", lambda p: p.duty - p.previous, "+.2f",
-            f"under {SETTLED_SPREAD:g} either way", lambda value: abs(value) < SETTLED_SPREAD)
-        add("settling (ns)", lambda p: p.settle_s * 1e9, ".0f", f"at most {SETTLE_LIMIT * 1e9:g}",
-            lambda value: value <= SETTLE_LIMIT * 1e9)
+            f"under {SETTLED_SPREAD:g} either way, locked", lambda value: abs(value) < SETTLED_SPREAD, held)
+        add("settling (ns)", lambda p: p.settle_s * 1e9, ".0f", f"at most {SETTLE_LIMIT * 1e9:g}, locked",
+            lambda value: value <= SETTLE_LIMIT * 1e9, held)
         add("largest duty (%)", lambda p: p.largest, ".1f", f"at most {CLAMP_LIMIT:g}",
             lambda value: value <= CLAMP_LIMIT)
         if start == "rails":
@@ -597,7 +605,9 @@ def write_extracted(found, figures, layout, version, command, source, moved=(), 
         "the extracted ones with wire R and C: the power-ups from the rails, with the filter high and with VCTRL "
         f"high on the board, the two open-loop runs at the settled VCTRL plus and minus {CONTROL_STEP * 1e3:g} mV "
         "for the control gain, and the loop opened at the VCTRL port for the crossover and phase margin. Nets are "
-        "read and started at their labelled pieces of the flat extracted `ook_pa`. The schematic column is a run "
+        "read and started at their labelled pieces of the flat extracted `ook_pa`. The block change and the "
+        "settling time meet their limits only in a run whose lock error is within its band, because a loop that "
+        "never locks sits still at a rail and reads as settled. The schematic column is a run "
         f"of the committed cells of {layout.commit}, from which the layout was drawn, on KLU. results.md comes "
         "from SPARSE 1.3 and from the cells its header names, so its figures can differ slightly from this column. "
         f"{drawn_from(moved)}"

@@ -2,6 +2,7 @@
 
 import argparse
 import copy
+import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -54,6 +55,7 @@ SWEEP_MARGIN = 0.04
 SWEEP_STEP = 0.02
 EXTENSION_POINTS = 3
 EXTENSIONS = 2  # sweep extensions when a target is not bracketed
+SEARCH_TOP = VDD  # V; a target not reached with VCTRL at the supply has no VCTRL
 DUTY_TOLERANCE = 1.0  # points from the target before the settled run is repeated
 RETRIES = 2
 
@@ -177,8 +179,9 @@ def interpolate(points, target):
     return (low.vctrl + share * (high.vctrl - low.vctrl), low.sense + share * (high.sense - low.sense))
 
 
-def extension(points, targets=TARGETS, step=SWEEP_STEP, count=EXTENSION_POINTS):
-    """VCTRL values to add when a target has no bracket: beyond an end, or inside a jump from no pulse."""
+def extension(points, targets=TARGETS, step=SWEEP_STEP, count=EXTENSION_POINTS, top=SEARCH_TOP):
+    """VCTRL values to add when a target has no bracket: beyond an end up to the top, or inside a jump from
+    no pulse."""
     if len(points) < 2:
         raise SimulationError("fewer than two points in the sweep")
     ordered = sorted(points, key=lambda point: point.vctrl)
@@ -196,7 +199,12 @@ def extension(points, targets=TARGETS, step=SWEEP_STEP, count=EXTENSION_POINTS):
                     added.update(low.vctrl + k * (high.vctrl - low.vctrl) / (count + 1) for k in range(1, count + 1))
                     break
     done = {round(point.vctrl, 4) for point in points}
-    return sorted({round(value, 4) for value in added} - done)
+    return sorted({round(value, 4) for value in added if round(value, 4) <= top} - done)
+
+
+def extension_rounds(values, top=SEARCH_TOP, step=SWEEP_STEP, count=EXTENSION_POINTS):
+    """Extensions allowed after the first sweep: the study's own, or as many as carry it up to the top."""
+    return max(EXTENSIONS, math.ceil((top - max(values)) / (count * step) - 1e-6))
 
 
 def sweep_values(condition, margin=SWEEP_MARGIN, step=SWEEP_STEP):
@@ -335,8 +343,9 @@ def run_settled(environment, folder, condition, design, files, vctrl, filter_sta
 def run_condition(environment, design, files, name, condition, reuse=False, build=BUILD):
     """Sweep, then one settled run per target duty. A target that is not found gives None."""
     base = build / name / f"{condition[0]}_{condition[1]}C"
-    points = run_sweep(environment, base / "sweep0", condition, design, files, sweep_values(condition), reuse)
-    for round_index in range(1, EXTENSIONS + 1):
+    first = sweep_values(condition)
+    points = run_sweep(environment, base / "sweep0", condition, design, files, first, reuse)
+    for round_index in range(1, extension_rounds(first) + 1):
         values = extension(points)
         if not values:
             break
@@ -439,6 +448,7 @@ def write_results(table, design, chosen, scores, reference, version, command, sk
         "",
         f"VCTRL for each target comes from a sweep in {SWEEP_STEP * 1e3:g} mV steps ({SWEEP_SETTLE * 1e9:g} ns, "
         f"then {SWEEP_PERIODS} periods) around the control stage study's values, interpolated to the target. "
+        f"Where a target is not bracketed, the sweep goes on in the same steps, up to {SEARCH_TOP:g} V at most. "
         f"A settled run more than {DUTY_TOLERANCE:g} point off its target is repeated along the sweep's slope, "
         f"at most {RETRIES} times, and the run nearest the target is kept. "
         f"The rule is an error (reported minus true) of at most {ERROR_LIMIT:g} point at every point. Because a "
@@ -604,7 +614,9 @@ def write_extracted(figures, name, layout, version, command, source, missing=(),
         "cells are the committed cells/*.spice, twice through the same deck, search and measurement code: once on "
         "those schematic cells and once on the extracted `ook_pa`, `pa_switch` and `duty_loop` with wire R and C. "
         "Each run sweeps VCTRL, interpolates to each target duty and makes its own settled runs, so VCTRL is found "
-        "afresh on each netlist and the figures compare at about the same G1 duty rather than the same VCTRL.",
+        "afresh on each netlist and the figures compare at about the same G1 duty rather than the same VCTRL. "
+        f"A target that the first sweep does not bracket extends it in {SWEEP_STEP * 1e3:g} mV steps, on either "
+        f"side alike, up to the supply ({SEARCH_TOP:g} V) before the target counts as not reached.",
         "On the extracted netlist the deck's names move onto the flat cell: G1 and VDDL are read at their "
         "labelled pieces `g1` and `vddl`, F at `xloop_f`, where the `.ic` also starts it. The other pieces of a "
         "net that its wire resistance splits take their start from the operating point, because the runs do not "

@@ -47,6 +47,7 @@ TSTOP = (SETTLE_CYCLES + CYCLES + 1.9) * PERIOD
 VCTRL_START = 0.45
 VCTRL_STEP = 0.03
 VCTRL_POINTS = 21  # 0.45 V to 1.05 V
+VCTRL_TOP = VDD  # V; a duty still short of the target here has no VCTRL
 FINE_STEP = 0.005
 SET_TOLERANCE = 0.3  # points of duty at the interpolated VCTRL
 
@@ -138,6 +139,17 @@ def crossing(points, target=TARGET):
     low, high = pair
     share = (target - low.duty) / (high.duty - low.duty)
     return low.setting.vctrl + share * (high.setting.vctrl - low.setting.vctrl)
+
+
+def upper_values(points, target=TARGET, top=VCTRL_TOP, step=VCTRL_STEP):
+    """VCTRL values past the end of the sweep in its own steps, up to the top, while the duty there is short of
+    the target."""
+    ordered = sorted(points, key=lambda point: point.setting.vctrl)
+    if bracket(points, target) is not None or ordered[-1].duty >= target:
+        return []
+    last = ordered[-1].setting.vctrl
+    count = math.floor((top - last) / step + 1e-6)
+    return [round(last + k * step, 4) for k in range(1, count + 1)]
 
 
 def fine_values(points, target=TARGET, step=FINE_STEP):
@@ -360,6 +372,9 @@ def final_settings(vctrl):
 def calibrate_condition(environment, condition, files, reuse, build=BUILD):
     folder = build / "open_loop" / condition_name(condition)
     points = run_settings(environment, folder / "coarse", condition, [Setting(v) for v in sweep()], files, reuse)
+    upper = upper_values(points)
+    if upper:
+        points += run_settings(environment, folder / "upper", condition, [Setting(v) for v in upper], files, reuse)
     extra = fine_values(points)
     if extra:
         points += run_settings(environment, folder / "fine", condition, [Setting(v) for v in extra], files, reuse)
@@ -603,8 +618,8 @@ def write_results(design, version, calibration, loads, passives, rc, runs, condi
         f"`pa_switch` alone with ideal VDD and VDDL, DATA high, RF_IN a {FREQ / 1e9:g} GHz square with "
         f"{EDGE * 1e12:g} ps edges, PA_OUT returned to VDD through {RLOAD:g} ohm. VCTRL is held by an ideal source at "
         f"the value that gives {TARGET:g}% at VDDL = {VDDL_SET:g} V and VDD = {VDD:g} V, found by a sweep from "
-        f"{VCTRL_START:g} V in {VCTRL_STEP * 1e3:g} mV steps, {FINE_STEP * 1e3:g} mV steps inside the bracket and "
-        f"linear interpolation. With VCTRL held, VDDL is stepped to {VDDL_STEPS[0]:g} V and {VDDL_STEPS[1]:g} V, then "
+        f"{VCTRL_START:g} V in {VCTRL_STEP * 1e3:g} mV steps (on to {VCTRL_TOP:g} V while the duty is short of "
+        f"the target), {FINE_STEP * 1e3:g} mV steps inside the bracket and linear interpolation. With VCTRL held, VDDL is stepped to {VDDL_STEPS[0]:g} V and {VDDL_STEPS[1]:g} V, then "
         f"VDD to {VDD_STEPS[0]:g} V and {VDD_STEPS[1]:g} V. Duty is taken at G1 against {LEVEL:g} V over {CYCLES} "
         f"periods after {SETTLE_CYCLES} periods at a {TSTEP * 1e12:g} ps step (runs under "
         f"build/studies/supply/open_loop/). The slope over the whole step is signed, and the steeper half step is "
@@ -832,7 +847,8 @@ def write_extracted(figures, name, layout, version, command, source, closed, mis
         "through the same decks and code on the schematic cells and on the extracted `ook_pa`, `pa_switch` and "
         "`duty_loop` with wire R and C: the open-loop bench on `pa_switch` alone, the full-load run without the "
         "aggressor of studies/vddl_load, and the aggressor run with VCTRL held at each side's own open-loop 25% "
-        "value. G1, VDDL and the nodes of the loop are read at their labelled pieces (`g1`, `vddl`, `xloop_f`, "
+        f"value. The open-loop sweep runs from {VCTRL_START:g} V to {sweep()[-1]:g} V, and on in the same steps up "
+        f"to the supply ({VCTRL_TOP:g} V) on either side while the duty is short of {TARGET:g}%. G1, VDDL and the nodes of the loop are read at their labelled pieces (`g1`, `vddl`, `xloop_f`, "
         "`xloop_t`), where the `.ic` also starts them; the other pieces of a net take their start from the "
         "operating point. R and C of the hand ripple figure come from the passives bench, which holds no cell, "
         "so both sides use the same RC. "
