@@ -72,6 +72,36 @@ def command_size(args):
     print(f"wrote {sizing.plot(result, args.plot)}")
 
 
+def command_power(args):
+    from pasizer import ngspice, standing
+
+    command = standing.COMMAND
+    if args.design.resolve() != design_file.DEFAULT_PATH.resolve():
+        command += f" --design {args.design}"
+    if args.start.resolve() != standing.START_TABLE:
+        command += f" --start {args.start}"
+    if args.out:
+        command += f" --out {args.out}"
+    start = time.monotonic()
+    design = design_file.load(args.design)
+    version = ngspice.version()
+
+    def report(corner, temp, reading):
+        print(f"{corner} {temp} C: loop {reading.loop_on_ua:.3f} uA with DATA high, {reading.loop_off_ua:.3f} uA "
+              f"with DATA low, control stage {reading.control_ua:.3f} uA")
+
+    print("G1 is held low, so the sense inverters draw no crowbar current in these operating points")
+    readings = standing.run(design, build=args.build, start_table=args.start, report=report)
+    data = standing.updated_design(design, readings, command, version)
+    for line in standing.table_lines(readings):
+        print(line)
+    out = args.out or args.design
+    standing.write_design(data, out)
+    print(f"wrote {out}")
+    print(f"{len(readings)} operating-point runs under {args.build}, {time.monotonic() - start:.1f} s, "
+          "one ngspice process at a time")
+
+
 def command_check_guard(args):
     from pasizer import guard
 
@@ -128,6 +158,15 @@ def main(argv=None):
     size.add_argument("--plot", type=Path, default=Path("build/sizing/efficiency_vs_duty.png"))
     size.add_argument("--tables", type=Path, default=TABLES_FOLDER, help="device tables of `pasizer tables`")
     size.set_defaults(run=command_size)
+
+    power = commands.add_parser("power", help="read the standing VDDL current of the loop and the control stage")
+    power.add_argument("--design", type=Path, default=design_file.DEFAULT_PATH,
+                       help="design file whose cells are run; it must render the committed cells")
+    power.add_argument("--out", type=Path, help="where the design is written; the --design file when left out")
+    power.add_argument("--start", type=Path, default=Path("design/loop_start.csv"),
+                       help="settled loop values per corner and temperature")
+    power.add_argument("--build", type=Path, default=Path("build/power"), help="one folder per run under it")
+    power.set_defaults(run=command_power)
 
     check_guard = commands.add_parser("check-guard", help="check the VSS guard ring around the duty loop in a GDS")
     check_guard.add_argument("gds", type=Path)

@@ -98,6 +98,13 @@ SCHEMA = {
     "top.vdd.gate_count": "units",
 }
 
+# STANDING CURRENTS
+# Written by `pasizer power`; a design without them is accepted, and one with them must hold all of them
+STANDING_CONDITIONS = tuple(f"{corner}_{temp}" for corner in ("tt", "ss", "ff") for temp in (0, 27, 85))
+STANDING_KEYS = ("loop_on_ua", "loop_off_ua", "control_ua")
+STANDING_NOMINAL = "tt_27"
+LOOP_BIAS_TOLERANCE_UA = 1e-6
+
 
 def _lookup(data, key):
     node = data
@@ -113,6 +120,34 @@ def _check_size(key, value):
         raise PasizerError(f"design file: '{key}' must be a number, not {value!r}")
     if value <= 0:
         raise PasizerError(f"design file: '{key}' must be positive, not {value!r}")
+
+
+def _check_standing(data):
+    power = data.get("power")
+    if not isinstance(power, dict) or "standing" not in power:
+        return
+    standing = power["standing"]
+    if not isinstance(standing, dict):
+        raise PasizerError(f"design file: 'power.standing' must map conditions to currents, not {standing!r}")
+    unknown = sorted(set(standing) - set(STANDING_CONDITIONS))
+    if unknown:
+        raise PasizerError(f"design file: 'power.standing' has an unknown condition {', '.join(unknown)}")
+    for condition in STANDING_CONDITIONS:
+        figures = _lookup(data, f"power.standing.{condition}")
+        if not isinstance(figures, dict):
+            raise PasizerError(f"design file: 'power.standing.{condition}' must hold "
+                               f"{', '.join(STANDING_KEYS)}, not {figures!r}")
+        unknown = sorted(set(figures) - set(STANDING_KEYS))
+        if unknown:
+            raise PasizerError(f"design file: 'power.standing.{condition}' has an unknown figure {', '.join(unknown)}")
+        for key in STANDING_KEYS:
+            _check_size(f"power.standing.{condition}.{key}", _lookup(data, f"power.standing.{condition}.{key}"))
+    bias = _lookup(data, "power.loop_bias_ua")
+    _check_size("power.loop_bias_ua", bias)
+    nominal = standing[STANDING_NOMINAL]["loop_on_ua"]
+    if abs(bias - nominal) > LOOP_BIAS_TOLERANCE_UA:
+        raise PasizerError(f"design file: 'power.loop_bias_ua' is {bias!r}, not the loop's {STANDING_NOMINAL} "
+                           f"figure with DATA high in 'power.standing' ({nominal!r})")
 
 
 def validate(data):
@@ -146,6 +181,7 @@ def validate(data):
         elif kind == "ladder":
             if isinstance(value, bool) or not isinstance(value, int) or value < 2:
                 raise PasizerError(f"design file: '{key}' must be a whole number of PMOS, two or more, not {value!r}")
+    _check_standing(data)
     if len(data["driver"]["wn_um"]) != len(data["driver"]["wp_um"]):
         raise PasizerError("design file: 'driver.wn_um' and 'driver.wp_um' list different numbers of stages")
     check_kit(data["kit"])

@@ -263,14 +263,16 @@ def switching_resistance(device_table, vdd, l_um):
 
 class Model:
     def __init__(self, freq_hz, vdd, budget, q_inductor=40.0, q_capacitor=200.0, load_ohm=50.0, supply_ohm=5.0,
-                 folder=tables.TABLES):
+                 folder=tables.TABLES, driver=None):
         self.folder = Path(folder)
         self.freq_hz = freq_hz
         self.period = 1 / freq_hz
         self.vdd = vdd
         self._networks = {}
         self._constants = {}
+        self._chains = {}
         self.budget = budget
+        self.driver = driver  # pasizer.chain.Driver; G1 then comes from the whole chain
         self.network_options = dict(q_inductor=q_inductor, q_capacitor=q_capacitor, load_ohm=load_ohm,
                                     supply_ohm=supply_ohm)
 
@@ -345,8 +347,28 @@ class Model:
         return figures["rsw_p"] / sizes.last_wp_um * load, figures["rsw_n"] / sizes.last_wn_um * load
 
     def gate(self, sizes, corner, temp, vdd, duty):
+        if self.driver is not None:
+            waveform, peak, _ = self.chain_gate(sizes, corner, temp, vdd, duty)
+            return waveform, peak
         rise, fall = self.edges(sizes, corner, temp, vdd)
         return gate_waveform(duty, vdd, self.period, rise, fall)
+
+    # WHOLE DRIVER CHAIN
+    def chain(self, sizes, corner, temp, vdd):
+        """The design's driver with the sized switch pair and last stage, at one condition."""
+        from pasizer import chain
+
+        driver = (self.driver.with_last_stage(sizes.last_wn_um, sizes.last_wp_um)
+                  .with_switch(sizes.w1_um, sizes.w2_um))
+        key = (driver, corner, temp, round(vdd, 6))
+        if key not in self._chains:
+            self._chains[key] = chain.Chain(driver, corner, temp, vdd, self.freq_hz, self.folder)
+        return self._chains[key]
+
+    def chain_gate(self, sizes, corner, temp, vdd, duty):
+        """G1 on ANGLES, centred on angle 0, at the VCTRL that gives the duty; its peak and the chain's result."""
+        result = self.chain(sizes, corner, temp, vdd).search(duty)
+        return result.centred_g1(ANGLES), result.g1.peak_v, result
 
     def x_off(self, corner, temp, vdd):
         return self.constants(corner, temp, vdd, SWITCH_L_UM)["x_off"]
@@ -362,10 +384,13 @@ class Model:
     def point(self, sizes, corner, temp, vdd, duty, gate=None, passes=None):
         """The model at one condition; `gate` replaces the driver's waveform (for an ideal pulse)."""
         grid, _ = stack(corner, temp, sizes.ratio, round(vdd, 6), self.folder)
-        if gate is None:
-            gate, peak = self.gate(sizes, corner, temp, vdd, duty)
-        else:
+        chained = None
+        if gate is not None:
             peak = float(np.max(gate))
+        elif self.driver is not None:
+            gate, peak, chained = self.chain_gate(sizes, corner, temp, vdd, duty)
+        else:
+            gate, peak = self.gate(sizes, corner, temp, vdd, duty)
         network = self.corner_network(sizes, corner, temp, vdd)
         load = 1 / (1 / network.drain_impedance(1)).real
         # Harmonic ripple and the fundamental's phase back into the switch current, with damping
@@ -388,7 +413,13 @@ class Model:
 
         output = network.efficiency * swing**2 / (2 * load)
         dc = float(np.real(fourier(current, 0)))
-        drive = self.g1_capacitance(sizes, corner, temp, vdd) * vdd**2 * self.freq_hz
-        loop = self.budget.front_end_vddl_v * self.front_end_current(sizes, corner, temp) + vdd * self.budget.loop_bias_a
+        if chained is None:
+            drive = self.g1_capacitance(sizes, corner, temp, vdd) * vdd**2 * self.freq_hz
+            loop = (self.budget.front_end_vddl_v * self.front_end_current(sizes, corner, temp)
+                    + vdd * self.budget.loop_bias_a)
+        else:
+            # VDDL's current is drawn from VDD through its filter, so it is counted at VDD
+            drive = vdd * chained.vdd_current_a
+            loop = vdd * chained.vddl_current_a
         return Point(corner, temp, vdd, duty, swing, dc, output, vdd * dc, drive, loop, peak, vds_peak, x_off,
                      harmonic_db)

@@ -77,3 +77,93 @@ def test_unknown_kit_is_named():
     with pytest.raises(PasizerError, match="kit 'nokit' is not supported; this tool knows ihp-sg13g2"):
         check_kit("nokit")
     assert check_kit("ihp-sg13g2") == "ihp-sg13g2"
+
+
+# STANDING CURRENTS
+def with_standing(loop_on=31.0):
+    data = json.loads(design.DEFAULT_PATH.read_text())
+    data["power"]["standing"] = {condition: {"loop_on_ua": loop_on, "loop_off_ua": 30.0, "control_ua": 50.0}
+                                 for condition in design.STANDING_CONDITIONS}
+    data["power"]["loop_bias_ua"] = loop_on
+    return data
+
+
+def load_data(tmp_path, data):
+    path = tmp_path / "design.json"
+    path.write_text(json.dumps(data))
+    return design.load(path)
+
+
+def test_standing_currents_are_accepted(tmp_path):
+    assert load_data(tmp_path, with_standing())["power"]["standing"]["ss_0"]["control_ua"] == 50.0
+
+
+def test_design_without_standing_currents_is_accepted(tmp_path):
+    data = json.loads(design.DEFAULT_PATH.read_text())
+    data["power"].pop("standing", None)
+    assert "standing" not in load_data(tmp_path, data)["power"]
+
+
+def _drop_condition(data):
+    del data["power"]["standing"]["ff_0"]
+
+
+def _drop_figure(data):
+    del data["power"]["standing"]["ss_85"]["loop_off_ua"]
+
+
+def _text_figure(data):
+    data["power"]["standing"]["tt_0"]["control_ua"] = "50 uA"
+
+
+def _zero_figure(data):
+    data["power"]["standing"]["tt_85"]["loop_on_ua"] = 0.0
+
+
+def _unknown_condition(data):
+    data["power"]["standing"]["tt_125"] = dict(data["power"]["standing"]["tt_27"])
+
+
+def _unknown_figure(data):
+    data["power"]["standing"]["ff_27"]["vdd_ua"] = 0.1
+
+
+def _list_section(data):
+    data["power"]["standing"] = [1, 2, 3]
+
+
+def _list_condition(data):
+    data["power"]["standing"]["ss_27"] = [31.0, 30.0, 50.0]
+
+
+def _missing_bias(data):
+    del data["power"]["loop_bias_ua"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (_drop_condition, "'power.standing.ff_0' is missing"),
+    (_drop_figure, "'power.standing.ss_85.loop_off_ua' is missing"),
+    (_text_figure, "'power.standing.tt_0.control_ua' must be a number"),
+    (_zero_figure, "'power.standing.tt_85.loop_on_ua' must be positive"),
+    (_unknown_condition, "unknown condition tt_125"),
+    (_unknown_figure, "'power.standing.ff_27' has an unknown figure vdd_ua"),
+    (_list_section, "'power.standing' must map conditions to currents"),
+    (_list_condition, "'power.standing.ss_27' must hold loop_on_ua"),
+    (_missing_bias, "'power.loop_bias_ua' is missing"),
+])
+def test_bad_standing_currents_are_refused(tmp_path, change, message):
+    data = with_standing()
+    change(data)
+    with pytest.raises(PasizerError, match=message.replace("[", r"\[")):
+        load_data(tmp_path, data)
+
+
+@pytest.mark.parametrize("offset, accepted", [(0.5e-6, True), (-0.5e-6, True), (2e-6, False), (-2e-6, False)])
+def test_loop_bias_is_the_nominal_on_figure(tmp_path, offset, accepted):
+    data = with_standing(31.0)
+    data["power"]["loop_bias_ua"] = 31.0 + offset
+    if accepted:
+        assert load_data(tmp_path, data)["power"]["loop_bias_ua"] == 31.0 + offset
+    else:
+        with pytest.raises(PasizerError, match="not the loop's tt_27 figure with DATA high"):
+            load_data(tmp_path, data)

@@ -429,6 +429,25 @@ def test_extracted_missing_pulse_fails():
     assert verdicts(figures, "aggressor: one G1 pulse in every RF period") == (True, False)
 
 
+def test_extracted_unreadable_aggressor_run_fails_its_rows_only():
+    broken = run.Case(calibration(), SimpleNamespace(drop=0.068, duty=25.0, vddl=1.126, settled=True), None,
+                      2.56e-9, run_error="the extracted aggressor run: the waveform ends 1059.6 ps short")
+    figures = run.extracted_figures(comparison_case(), broken, drop_rule)
+    for name in ("aggressor: move down / up (points)", "aggressor: one G1 pulse in every RF period",
+                 "meets every rule at tt 27 C"):
+        assert verdicts(figures, name) == (True, False)
+    assert verdicts(figures, "full-load drop without the aggressor (mV)") == (True, True)
+    assert verdicts(figures, "open loop: duty at the set point (%)") == (True, True)
+
+
+def test_extracted_unreadable_aggressor_run_is_named(monkeypatch, tmp_path):
+    written = {}
+    monkeypatch.setattr(run.extracted_runs, "write", lambda *arguments: written.setdefault("not_run", arguments[-1]))
+    run.write_extracted([], "r200_g10", SimpleNamespace(commit="abc1234"), "ngspice-45", "command", "abc1234",
+                        False, ["the extracted aggressor run: no G1 pulse"], tmp_path / "extracted.md")
+    assert "the extracted aggressor run: no G1 pulse." in written["not_run"]
+
+
 @pytest.mark.parametrize("scale, ok", [(1.29, True), (1.31, False), (0.71, True), (0.69, False)])
 def test_extracted_ripple_check_just_past_the_tolerance(scale, ok):
     hand = run.hand_ripple(2.56e-9, 0.099)

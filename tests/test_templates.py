@@ -1,8 +1,9 @@
 import copy
+from types import SimpleNamespace
 
 import pytest
 
-from pasizer import PasizerError, bench, design, sizing, switch_check, tables
+from pasizer import PasizerError, bench, chain, design, sizing, switch_check, tables
 from pasizer.netlist import cell_variables, render_cell
 from pasizer.spice import ENVIRONMENT, render
 
@@ -57,6 +58,11 @@ def _check_variables():
     return switch_check.deck_variables(sizes, network, data["vdd_v"], data["freq_hz"], 0.25)
 
 
+def _chain_check_variables():
+    result = SimpleNamespace(vddl=1.127, vctrl=0.777, filter_v=0.28)
+    return chain.check_variables(design.load(), result, "tt", 27)
+
+
 TEMPLATES = {
     "cells/pa_switch.spice.j2": _cell_variables,
     "cells/duty_loop.spice.j2": lambda: _loop_cell_variables("duty_loop"),
@@ -69,6 +75,7 @@ TEMPLATES = {
     "tables/threshold.sp.j2": lambda: tables.threshold_variables("sg13_lv_pmos", "ss", 0),
     "tables/ac.sp.j2": lambda: tables.ac_variables("sg13_lv_nmos"),
     "checks/switch_transient.sp.j2": _check_variables,
+    "checks/chain_transient.sp.j2": _chain_check_variables,
 }
 
 

@@ -748,6 +748,7 @@ class Case:
     rc: float
     closed: tuple = None  # settled nodes, settled duty and aggressor run of the closed loop, if run
     missing: str = ""  # why the runs were not made
+    run_error: str = ""  # why the aggressor run gave no figures
 
 
 def pair(first, second, digits):
@@ -758,9 +759,12 @@ def extracted_figures(schematic, layout, drop_rule):
     """Figures of the two tt 27 C cases. schematic, layout: Case; drop_rule: the full-load drop's own judge."""
 
     def row(name, text, limit="", rule=None):
-        # A case without runs reads "-" and misses every rule
-        texts = ["-" if case.missing else text(case) for case in (schematic, layout)]
-        verdicts = [None if rule is None else bool(not case.missing and rule(case)) for case in (schematic, layout)]
+        # A case without runs reads "-" and misses every rule, and so does an aggressor figure of a case whose
+        # aggressor run could not be read
+        def absent(case):
+            return case.missing or (case.run is None and name.startswith(("aggressor", "meets")))
+        texts = ["-" if absent(case) else text(case) for case in (schematic, layout)]
+        verdicts = [None if rule is None else bool(not absent(case) and rule(case)) for case in (schematic, layout)]
         return extracted_runs.Figure(name, limit, *texts, *verdicts)
 
     def verdicts(case):
@@ -887,9 +891,12 @@ def run_extracted(arguments, command):
             return Case(None, None, None, rc, missing=case.missing.replace("load runs", "load and aggressor runs"))
         build = BUILD / "extracted" / layout.commit / kind
         vctrl = case.calibration["vctrl"]
-        run = run_aggressor(environment, build / "aggressor" / name / condition_name(condition), design,
-                            kinds[kind], condition, vctrl, {"xblock.vddl": start_vddl(case.full.vddl, rc)},
-                            arguments.reuse)
+        try:
+            run = run_aggressor(environment, build / "aggressor" / name / condition_name(condition), design,
+                                kinds[kind], condition, vctrl, {"xblock.vddl": start_vddl(case.full.vddl, rc)},
+                                arguments.reuse)
+        except SimulationError as error:
+            return Case(case.calibration, case.full, None, rc, run_error=f"the {kind} aggressor run: {error}")
         closed = None
         if arguments.closed_loop:
             closed = closed_loop(design, name, case.full, {condition: case.calibration}, arguments.reuse,
@@ -900,7 +907,7 @@ def run_extracted(arguments, command):
         done = {kind: future.result() for kind, future in futures.items()}
     figures = extracted_figures(done["schematic"], done["extracted"],
                                 lambda load: vddl_load.judge_drop(load, vddl_load.DROP_CONDITION))
-    missing = [case.missing for case in done.values() if case.missing]
+    missing = [case.missing or case.run_error for case in done.values() if case.missing or case.run_error]
     write_extracted(figures, name, layout, version, command, source, arguments.closed_loop, missing)
     for figure in extracted_runs.misses(figures):
         print(f"miss: {figure.name}: {figure.schematic} schematic, {figure.extracted} extracted")
