@@ -4,17 +4,17 @@ A 2.4 GHz on-off-keyed transmitter power amplifier for energy-harvested sensor n
 
 ## The block
 
-`ook_pa` is made of three cells. `pa_switch` is drawn and signed off for drc, lvs and pex; `duty_loop` and `ook_pa` exist as schematics and are listed in `signoff/ook_pa.toml` without a layout.
+`ook_pa` is made of three cells, each drawn and clean in drc, lvs and pex with rc extraction.
 
-| cell | contents | state |
-|---|---|---|
-| `pa_switch` | OOK NAND (RF_IN, DATA), control stage (degenerated NMOS, PMOS mirror, mirror gate MIM), five-stage driver whose first stage is starved by the rise-time PMOS, switch M1 and cascode M2 as multi-finger devices, cascode gate rppd and cap_cmim decoupling | schematic and layout, drc, lvs and pex clean |
-| `duty_loop` | two sense inverters on G1 and an rppd/MIM filter, four-PMOS reference with a follower and a matched filter on its lowest tap, symmetric amplifier with a PMOS input pair, VCTRL MIM with a PMOS hold switch, NMOS hold switches on the filter and the tap, duty clamp (three-PMOS ladder, comparator, switched sink) and its bias | schematic |
-| `ook_pa` | `pa_switch`, `duty_loop`, the VDDL filter (rppd into NMOS gate capacitance), VDD decoupling and the ports | schematic |
+| cell | contents |
+|---|---|
+| `pa_switch` | OOK NAND (RF_IN, DATA), control stage (degenerated NMOS, PMOS mirror, mirror gate MIM), five-stage driver whose first stage is starved by the rise-time PMOS, switch M1 and cascode M2 as multi-finger devices, cascode gate rppd and cap_cmim decoupling |
+| `duty_loop` | two sense inverters on G1 and an rppd/MIM filter, four-PMOS reference with a follower and a matched filter on its lowest tap, symmetric amplifier with a PMOS input pair, VCTRL MIM with a PMOS hold switch, NMOS hold switches on the filter and the tap, duty clamp (three-PMOS ladder, comparator, switched sink) and its bias, inside a p+ guard ring on VSS |
+| `ook_pa` | `pa_switch`, `duty_loop`, the VDDL filter (rppd into NMOS gate capacitance), VDD decoupling and the ports |
 
 With DATA high the NAND passes RF_IN, and five inverters bring it to the M1 gate (G1) in phase. VCTRL sets the current of an NMOS with an rppd in its source, and a PMOS mirror copies that current into the rise-time PMOS, which feeds the first inverter's pull-up. The rising edge of the first stage is therefore slowed by an amount that VCTRL sets, the four stages behind it square the edge up again, and the pulse at G1 is shorter than half a period. The duty rises with VCTRL. The mirror gate is decoupled to VDDL, so the rise-time PMOS keeps its source-gate voltage when VDDL moves. With DATA low the NAND output stays high and M1 stays off. The NAND, the control stage and the first four stages run from VDDL, the filtered supply, and the last stage runs from VDD. The cascode gate is tied to VDD through the rppd and held by the MIM capacitor.
 
-In `duty_loop` two inverters on VDDL copy the G1 pulse in phase, and the rppd/MIM filter averages it to about the duty times VDDL (node F). Four identical diode-connected PMOS, each in a well of its own tied to its source, divide VDDL, and their lowest node sits at a quarter of VDDL. A follower copies that tap into an rppd/MIM equal to the sense filter (node T), so both inputs of the amplifier see a VDDL change with the same time constant. The amplifier has a PMOS input pair, which suits the low common mode, and a symmetric output that drives VCTRL with gm times T less F, so the loop settles where the sensed duty is 25%. In the loop study it held VCTRL from 0.585 V (ff 85 C) to 0.984 V (ss 0 C) at the nine corners and temperatures, though its DC gain falls to 18 at the top of that range. VCTRL is held on a MIM to VSS. While DATA is low a PMOS switch, driven from an inverter on DATA, disconnects the amplifier from VCTRL, and two NMOS switches on DATA hold F and T. A second ladder of three PMOS gives a third of VDDL, and when F rises above it a comparator and an inverter switch a current sink onto the amplifier output, which pulls the duty down (clamp near 33%). In `ook_pa` VDDL is made from VDD through an rppd into NMOS gate capacitance.
+In `duty_loop` two inverters on VDDL copy the G1 pulse in phase, and the rppd/MIM filter averages it to about the duty times VDDL (node F). Four identical diode-connected PMOS, each in a well of its own tied to its source, divide VDDL, and their lowest node sits at a quarter of VDDL. A follower copies that tap into an rppd/MIM equal to the sense filter (node T), so both inputs of the amplifier see a VDDL change with the same time constant. The amplifier has a PMOS input pair, which suits the low common mode, and a symmetric output that drives VCTRL with gm times T less F, so the loop settles where the sensed duty is 25%. In the loop study it held VCTRL from 0.585 V (ff 85 C) to 0.984 V (ss 0 C) at the nine corners and temperatures, though its DC gain falls to 18 at the top of that range. VCTRL is held on a MIM to VSS, 40 by 40 um in four units of 20 by 20 um, because the kit's generator draws no plate larger than 30 um. While DATA is low a PMOS switch, driven from an inverter on DATA, disconnects the amplifier from VCTRL, and two NMOS switches on DATA hold F and T. A second ladder of three PMOS gives a third of VDDL, and when F rises above it a comparator and an inverter switch a current sink onto the amplifier output, which pulls the duty down (clamp near 33%). In `ook_pa` VDDL is made from VDD through an rppd into NMOS gate capacitance.
 
 Ports of `ook_pa`, in netlist order:
 
@@ -27,7 +27,7 @@ Ports of `ook_pa`, in netlist order:
 | PA_OUT | drain of M2, to the off-chip drain inductor and match |
 | VCTRL | loop control node, brought out for test; left open in use |
 
-`duty_loop` has the ports VDDL, VSS, G1, DATA and VCTRL. The loop's sizes are in the `loop` section of `design/ook_pa.json` and the top cell's in `top`; the loop studies below chose them.
+`duty_loop` has the ports VDDL, VSS, G1, DATA and VCTRL. The loop's sizes are in the `loop` section of `design/ook_pa.json` and the top cell's in `top`; the loop studies below chose them. Every MOS device wider than 10 um is written in the netlists, and drawn, as equal fingers of at most 10 um (`ng`), so the schematic simulates the devices that are drawn.
 
 Ports of `pa_switch`, in netlist order:
 
@@ -49,6 +49,7 @@ The sizes of M1, M2 and the last driver stage in `design/ook_pa.json` are those 
 | command | what it does |
 |---|---|
 | `pasizer tables [--workers N] [--out DIR]` | sweeps sg13_lv_nmos and sg13_lv_pmos in batch ngspice at tt, ss and ff and at 0, 27 and 85 C (L of 0.13, 0.5 and 1 um; Vgs and Vds from 0 to 1.5 V; Vsb to 1.2 V), on a 3 um device of two fingers, and writes ID, gm, gds, Cgg, Cgd and Cdb per um, a threshold table and `manifest.json`, which records the command; an AC run checks the capacitances against the admittance of the device |
+| `pasizer power` | runs operating points of the committed `duty_loop` and of the control stage of `pa_switch` at the nine corners and temperatures, with the loop's nodes held at their settled values from `design/loop_start.csv` and G1 low, and writes the loop's standing current with DATA high and low and the control stage's current into the `power` section of the design file (tt 27 C: 31.08 uA, 31.06 uA and 50.80 uA, run of 2026-12-23 in 3 s). With DATA low VDDL is held at its ON value, so the OFF figure reads low |
 | `pasizer size --pout -5dBm --vdd 1.2 --freq 2.44GHz` | sizes M1, M2, the last driver stage and the off-chip drain network, prints a table, writes the design file and plots the predicted global efficiency against duty (`build/sizing/efficiency_vs_duty.png`) |
 
 `--pout` takes dBm, W, mW or uW, `--freq` Hz, kHz, MHz or GHz, and `--vdd` volts with or without the V. `--design` names the design file that the driver, the kit and the power figures are read from, and the answer goes back into it unless `--out` names another file. A supply or frequency outside the tables' range (0 V to 1.5 V with 50 mV to spare for the worst case, 10 MHz to 20 GHz), an unknown or missing unit, a missing or garbled table, a kit other than ihp-sg13g2 (the tests use `nokit`) or a Pout that cannot be reached (the message gives the largest that can) stop it with a message, and nothing is written.
@@ -59,9 +60,33 @@ The run of `pasizer size --pout -5dBm --vdd 1.2 --freq 2.44GHz` on 2026-12-23 (7
 
 ## Layout
 
-`pasizer layout` draws every device with the kit's Magic generators. The small devices sit in one row, each in its own guard ring, in an order read from the netlist: the NAND and the control stage, then the driver chain from the first stage to G1, then the other devices, and M1 and M2 close the row at the PA_OUT edge. Drains, sources and ring taps rise on Metal2 to a channel of Metal3 tracks above the row, gates fall on Metal2 to a second channel below it, and a net that needs both channels crosses the row on Metal2 in a gap between devices. M1 and M2 are drawn with the generator's fingers (the netlist's w is the total, the generator's the width of one finger) and have their own wide Metal3 bars on VSS, on the node between them (X) and on PA_OUT up to the cell edge. The MIM capacitors sit beyond the NAND end of the row. A first Magic run draws each device alone so that its terminals can be read back, and the placement and wiring are computed from that geometry. A KLayout step then adds the EXTBlock layer that Magic leaves out of the rppd. The cell is extracted with `parasitics = "rc"`, so wire resistance in the switch path is in the extracted netlist.
+`pasizer layout` writes the Magic Tcl of the three cells (`--cell` names one; the top cell reads the abstracts that the other two leave beside their scripts), and Magic draws every device with the kit's generators. A first Magic run draws each device alone so that its terminals can be read back, and the placement and wiring are computed from that geometry. A KLayout step then adds the EXTBlock layer that Magic leaves out of the rppd. Every cell is extracted with `parasitics = "rc"`, so wire resistance is in the extracted netlists.
 
-The `signoff run` of 2026-12-23 on this layout, with the switch and last stage that `pasizer size` returned, gave an area of 5157.5 um2 for `pa_switch`, with drc, lvs (23 devices, 8 ports) and pex passed.
+In `pa_switch` the small devices sit in one row, each in its own guard ring, in an order read from the netlist: the control stage, the NAND and the rise-time PMOS (so that the two devices that feed the first stage stand next to it), then the driver chain from the first stage to G1, then the other devices, and M1 and M2 close the row at the PA_OUT edge. Drains, sources and ring taps rise on Metal2 to a channel of Metal3 tracks above the row, gates fall on Metal2 to a second channel below it, and a net that needs both channels crosses the row on Metal2 in a gap between devices. The tracks are packed over what lies under them: a track sits just clear of the devices under its own span, and nets whose spans lie apart share a level, so the straps of the driver's nets stay short. The driver's devices are written and drawn in fingers of at most 4 um for the same reason. Even so, the extracted driver carries 9 to 12 fF of wiring on its slowest nodes (section "Studies", driver wiring). M1 and M2 are drawn with the generator's fingers (the netlist's w is the total, the generator's the width of one finger) and have their own wide Metal3 bars on VSS, on the node between them (X) and on PA_OUT up to the cell edge. The MIM capacitors sit beyond the NAND end of the row.
+
+`duty_loop` is drawn in shelves. Each shelf is a row of devices with a channel of Metal3 tracks below it for the gates and one above it for drains, sources and well ties, reached by Metal2 straps; a fingered device sends every source and drain column up on its own strap. A net with tracks in more than one channel gets one Metal4 trunk, placed where it lengthens its tracks least and kept clear of the MIM plates and via stacks. The trunks are placed first; each channel is then packed like those of `pa_switch`, and the shelves are stacked from the bottom. Where no single trunk reaches a net's tracks in two subcells, because other Metal3 at their level keeps them from growing, two trunks meet on a short track in the gap between the subcells. From the driver side up, the shelves hold the two reference ladders, the clamp comparator, the DATA inverter and the sense inverters (the first one at the right end, above G1); then the bias, the tap buffer, the amplifier and the hold switches; then the two filter MIMs stacked in one column, the four VCTRL units and the two filter rppd lying turned, one above the other. The amplifier's input pair, each reference ladder, the filter and tap hold switches, and the VCTRL hold switch are matched groups: their devices stand side by side with equal wells and guard rings, between two dummies of the same size whose terminals are all on VDDL (PMOS) or VSS (NMOS), which lvs drops. Each reference PMOS keeps its own n-well, tied to its source. A closed p+ ring with contacts and Metal1, 0.6 um wide and 1.2 um outside the devices and channels, surrounds the cell and is tied to the VSS trunk at its bottom and top sides.
+
+`ook_pa` stacks `pa_switch`, `duty_loop` and two shelves of the VDDL filter rppd and the NMOS gate capacitors, joined by Metal4 trunks in the same way. The loop's first sense inverter lies above the switch end of `pa_switch`, so the G1 trunk stays short. Every port is labelled in the top cell on the subcell pin that carries it (VSS and PA_OUT on the switch's Metal3 bars, so an rc netlist's port node sits at the switch), and so are the inner nets that the benches start from or probe. The label of a subcell's inner net is the flat name that extraction gives it (XLOOP/F becomes xloop_f).
+
+| label in `ook_pa` | net |
+|---|---|
+| G1 | M1 gate |
+| VDDL | filtered supply |
+| xpa_x | M1 drain, between the switch and the cascode |
+| xloop_f | sense filter node F |
+| xloop_t | filtered reference tap T |
+
+`pasizer check-guard GDS` (KLayout Python) checks the guard ring on the written GDS. The MOS gates, MIMs and rppd bodies of the `duty_loop` instance must lie in the hole of a closed ring of p+ active, whose Metal1 closes as well, with a contact within 1 um of every point of the ring, and whose Metal1 reaches a VSS label of the top cell through metal and vias. It names the cause and exits non-zero on a missing ring, a gap in the p+ or the Metal1 (one 5 nm grid step is enough), a device outside the ring, missing contacts, a ring off VSS, and a missing or unreadable GDS. `make test` runs it on `build/gds/ook_pa.gds`.
+
+The `signoff run` of `.ci/run` on a fresh clone of commit bbe4a75 (2026-12-23), on the layout that commit ff3fc53 drew, gave:
+
+| cell | area (um2) | drc | lvs | wiring in the rc extraction |
+|---|---|---|---|---|
+| `pa_switch` | 3736.5 (152.5 by 24.5 um) | no violation | 23 devices, 8 ports | 204.7 fF, 632 resistors |
+| `duty_loop` | 14450.2 (180.5 by 80 um) | no violation | 51 devices, 5 ports | 656.1 fF, 1147 resistors |
+| `ook_pa` | 26313.0 (180.5 by 145.7 um) | no violation | 95 devices, 6 ports | 1262 fF, 2993 resistors |
+
+`ook_pa` is within its area goal of 40,000 um2, and the three layout faults were caught.
 
 ## Set-up
 
@@ -69,8 +94,8 @@ The flow needs ngspice, Magic, Netgen and KLayout with the IHP SG13G2 PDK under 
 
 | command | what it does |
 |---|---|
-| `make` | the main job from the committed design: renders the netlists, writes the Magic Tcl, runs Magic and writes `build/gds/pa_switch.gds` |
-| `make test` | installs the Python packages into `.venv`, runs pytest, then `signoff run signoff/ook_pa.toml` |
+| `make` | the main job from the committed design: renders the netlists, writes the Magic Tcl of the three cells, runs Magic and writes `build/gds/pa_switch.gds`, `duty_loop.gds` and `ook_pa.gds` |
+| `make test` | installs the Python packages into `.venv`, runs pytest, `pasizer check-guard` on `build/gds/ook_pa.gds`, then `signoff run signoff/ook_pa.toml` |
 
 `make cells` copies freshly rendered netlists over the committed ones in `cells/`, after a change of the design or a template. The `rebuilt` check of `signoff run` fails while they differ.
 
@@ -90,16 +115,38 @@ Each study renders its own decks, runs ngspice in batch with one folder and one 
 | `python3 studies/loop/run.py` | power-up from the rails on the board at all nine conditions: the loop locks at 23.96% to 24.42% (within 1 point of 25% except at ss 85 C, 1.04 points low) and settles in 303 ns to 590 ns; phase margin 56.7, 63.2 and 63.6 degrees at tt 27 C, ss 0 C and ff 85 C; with VCTRL started at its top the duty reaches 41.7%; writes `design/loop_start.csv` (full run about 42 minutes on three workers; the committed file comes from a `--reuse` run that took those power-ups) |
 | `python3 studies/hold/run.py` | a 1 us OFF bit at ss 0 C and ff 85 C at two DATA phases: VCTRL moves by 0.4 mV to 0.5 mV, but the first periods after restart read up to +2.75 points at ss 0 C against a limit of 2, while VDDL is 65 mV high; tt not run |
 | `python3 studies/clamp/run.py` | power-up at tt 27 C, ss 0 C and ff 85 C from three starts: the widest single pulse after 10 ns stays under 35% except with VCTRL started at the top (45.09% at ff 85 C); within the first 100 ns of an ideal supply step G1 is held high and M2 reaches 1.553 V at ss 0 C, and from 100 ns on every MOS device stays within 1.283 V |
+| `python3 studies/driver_wiring/run.py --extracted build/extracted_ff3fc53 --layout-commit ff3fc53` | `pa_switch` alone, open loop, duty against VCTRL on the schematic, on the extracted cell, and on the extracted cell with the wiring of its front-end nets scaled to a quarter, at tt 27 C, ss 0 C and ff 85 C: the wiring (12.0 fF on the NAND output, 9.0 fF on D1, 8.8 fF on RS) moves 25% from VCTRL 0.769 V to 1.009 V at tt 27 C and out of reach up to 1.10 V at ss 0 C; at a quarter of that wiring 25% comes at 0.688 V (run on the layout of commit ff3fc53, 2 minutes on four workers) |
+| `python3 studies/duty_range/run.py` | the forced duty of `pa_switch` with VCTRL held from 0 V to 1.2 V, for the committed control stage and twelve changes of it and of the sharpening stages, at tt 27 C, ss and ff at 0 and 85 C, with VDDL at its loaded value and at 1.2 V: the committed cell tops out at 42.97% at tt (40.48% at 1.2 V); widening the rise-time PMOS and its mirror to 16 um with 6 kohm of degeneration (rise_16_r6k) gives 45.51% and keeps the gain at 25% at most 1.92 points per 10 mV, and no change that keeps the gain rule reaches 45% at VDDL 1.2 V (run of 2026-12-23, 62.6 minutes on two workers) |
+
+The loop, clamp, sense accuracy, reference tap, VDDL load and supply studies take `--extracted FOLDER`, a folder with the netlists that `signoff extract signoff/ook_pa.toml pa_switch duty_loop ook_pa` writes, named after the layout's commit (build/extracted_ff3fc53). They then run their tt 27 C cases on the schematic and on the extracted cells through the same decks and readers and write `extracted.md` beside `results.md`. `pasizer.extracted` moves the decks' hierarchical names onto the flat cells (XLOOP/F becomes xloop_f) and maps each MIM unit's inner node, and both sides run with ngspice's KLU solver, which took about a quarter of the time of the default on the extracted `ook_pa`. The loop's gain on extraction is taken with the loop opened at the VCTRL pins between `pa_switch` and `duty_loop`, because the AC method of `results.md` edits the netlist.
+
+The runs on the extraction of the layout of commit ff3fc53 (each study's `extracted.md`, with its command) show the wiring of the drawn block at work. The reference tap holds, but the slower driver leaves the loop short of its lock:
+
+| figure at tt 27 C | limit | schematic | extracted | study |
+|---|---|---|---|---|
+| loop lock error from the rails (points) | within 1 | -0.65 | -7.43, VCTRL at the amplifier's top (1.064 V) | loop |
+| phase margin, loop opened at the VCTRL port (deg) | at least 45 | 56.6 | 67.1 | loop |
+| sense error at 20%, 25%, 30% (points) | within 1 | +0.37, +0.50, +0.34 | -7.38, -3.70, -1.26 | sense accuracy |
+| lowest G1 peak at 25% (V) | at least 1.08 | 1.170 | 0.913 | sense accuracy |
+| VCTRL for 25%, open loop (V) | none | 0.7749 | 1.0004 | supply |
+| full-load VDDL drop (mV) | at most 100 | 74.6 | 112.0 | VDDL load |
+| aggressor move down / up (points) | at most 3 | 1.94 / 1.89 | no reading, G1 pulses in about half the periods | supply |
+| largest single-period duty from 10 ns, VCTRL started high (%) | at most 35 | 41.84 | 32.35 | clamp |
+| largest \|Vds\| in the power-up (V) | at most 1.5 | 1.501 (M2) | 1.503 (M2) | clamp |
+| lowest tap over VDDL at 1.1 V and 1.2 V | 0.25 within 0.005 | 0.2500, 0.2500 | 0.2499, 0.2498 | reference tap |
+
+Each figure past its limit is listed in `signoff/pending` (`miss:extracted:...`) with both values.
+
 `doc/design_review.rst` keeps the tables of the reviews of the plan and what these studies mean for the loop.
 
 ## Tests
 
-`.ci/run` installs the system packages it needs, runs `make test` and prints `signoff/pending`. It fails when pytest or `signoff run` fails.
+`.ci/run` installs the system packages it needs, runs `make test` and prints `signoff/pending`. It fails when pytest, the guard-ring check or `signoff run` fails.
 
-pytest covers the design file's bad inputs (missing or garbled file, missing key, zero or negative size, a fractional finger count, an even stage count, a sense path of other than two inverters, a ladder of fewer than two PMOS, the kit name `nokit`), every template rendered with one variable removed, the ports, device counts and wiring of the three rendered netlists (the reference ladder's bulks on their sources with four and with three PMOS, the sense path in phase with G1, the amplifier's sense, the hold switches), the flattened MOS list of `ook_pa` that the Vds measurements will use, the Magic file reader, finger handling and row order of the layout, the EXTBlock step, the ngspice runner and result parser, the pulse reader, and the studies' measurement code and choices, each with a case just past its limit, unequal values in both orders where a worst is picked, and missing or garbled logs and waveforms. One figure of each kind that a loop study reports is checked against a hand figure or a second run: an ideal pulse through the sense path, equal resistors in place of the ladder, the VDDL drop against its current times the rppd, the RC ripple against 100 mV tanh(T/4RC), a leak of known current on a capacitor, and the AC gain of the opened loop against the slope of a DC sweep.
+pytest covers the design file's bad inputs (missing or garbled file, missing key, zero or negative size, a fractional finger count, an even stage count, a sense path of other than two inverters, a ladder of fewer than two PMOS, the kit name `nokit`), every template rendered with one variable removed, the ports, device counts and wiring of the three rendered netlists (the reference ladder's bulks on their sources with four and with three PMOS, the sense path in phase with G1, the amplifier's sense, the hold switches), the flattened MOS list of `ook_pa` that the Vds measurements will use, the finger and MIM unit rules of the netlists (at and just past 10 um and 30 um), the Magic file reader, finger handling and row order of `pa_switch`, the shelf layout (turned shapes, stacking rules, one trunk for each net in two channels, trunks kept apart and off keepouts, the guard ring and its ties, port labels), the loop's floorplan (every device once, matched groups between equal dummies, a device that no shelf names refused), the drawn `ook_pa` within 200 by 200 um with its ports and probed nets labelled, the guard-ring check on layouts built in code (a gap of one 5 nm grid step in the p+ and in the Metal1, a device outside, missing contacts, a ring off VSS, the best of two rings in both orders, missing and garbled GDS), the EXTBlock step, the ngspice runner and result parser, the pulse reader, and the studies' measurement code and choices, each with a case just past its limit, unequal values in both orders where a worst is picked, and missing or garbled logs and waveforms. One figure of each kind that a loop study reports is checked against a hand figure or a second run: an ideal pulse through the sense path, equal resistors in place of the ladder, the VDDL drop against its current times the rppd, the RC ripple against 100 mV tanh(T/4RC), a leak of known current on a capacitor, and the AC gain of the opened loop against the slope of a DC sweep.
 
 For the sizing tool, pytest compares the tables' NMOS ID, gm and Cgg with a direct ngspice operating point at a grid point (within 1%) and at a cell centre (within the interpolation error that the table's own curvature bounds), compares the sympy drain result with a numerical integration of the switch current at three points and with hand calculations (the Ron to 0 limit and one finite Ron), runs `pasizer size` against the committed design and times it, refuses each kind of bad input, picks the worst Vds and the smallest Pout from unequal values in both orders, and puts the Vds bound just past its limit. `tests/test_switch_check.py` runs the sized M1/M2 with the tool's network in ngspice, first with an ideal 25% gate pulse and then driven by the last stage, and holds the model's swing and Pout within 5% of the run's, its drive power within 15%, its edges within 30%, and its Vds peak between the run's and 0.1 V above it. Two more runs check the front end's VDDL current that the model adds to the budget: the step that a wider last stage brings (within 30% of ngspice), and the whole figure against the committed cell at the rise-time study's check point (within 15%). A last run puts the committed driver chain at 20% duty at ss 0 C with VDDL at 1.1 V against the sizing's G1 bound of 0.9 VDD; it peaks at 0.980 V, and the case is kept as an expected failure (`xfail`, strict) under `miss:sizing:gate_peak` in `signoff/pending`, so that it fails CI once it passes and the row must go.
 
-The two planted faults of the layout are in `tests/faults/` and are run by `signoff run` on a copy of the project: a cascode gate shorted to its drain in the layout only, caught by lvs, and a via2 cut too close to another, caught by drc.
+The three planted faults of the layout are in `tests/faults/` and are run by `signoff run` on a copy of the project: a cascode gate shorted to its drain in the layout only, caught by lvs; a via2 cut too close to another, caught by drc; and `duty_loop` drawn without its guard ring, caught by `make check-guard`.
 
-CI time on two cores: 108 s wall clock, from one run on 2026-12-23 of `env HOME=<empty folder> taskset -c 0,1 bash .ci/run` in a fresh clone of commit 8bf3c02, which holds the loop studies and the schematic cells of this step. The apt packages were already installed on that machine, so their download is not in the figure; the Python packages were installed into a new `.venv`. It ran 914 pytest cases and one expected failure, and ended in SIGNOFF OPEN, with the lock not applicable because the clone had no `../shared` beside it. The first layout of the sizing tool's design took 105.7 s (commit d0ce2a8). The limit is 60 minutes; the benches still to come will take most of it.
+CI time on two cores: 361 s wall clock, from one run on 2026-12-23 of `env HOME=<empty folder> taskset -c 0,1 bash .ci/run` in a fresh clone of commit bbe4a75, which holds the three drawn cells and the sizing bench. The apt packages were already installed on that machine, so their download is not in the figure; the Python packages were installed into a new `.venv`. pytest took 91 s (1477 cases and one expected failure), drc, lvs and pex of the three cells 33 s, the three layout faults 33 s, and the sizing bench on the extracted `ook_pa` 198 s. It ended in SIGNOFF OPEN, with the lock not applicable because the clone had no `../shared` beside it. The limit is 60 minutes; the tran, duty, supply and ook benches still to come will take most of it.
