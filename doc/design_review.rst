@@ -933,4 +933,121 @@ which the layout reduces but does not remove.
        ``miss:layout:driver_wiring``.
      - ``studies/driver_wiring/results.md`` (run on the layout of commit
        ff3fc53); the ``extracted.md`` of the loop studies
+   * - L5
+     - Wiring resistance in the VDDL path
+     - On the extracted ``ook_pa`` of commit ff3fc53 the full-load VDDL drop
+       is 112.0 mV at tt 27 C against 74.6 mV on the schematic, with the same
+       369 uA, so about 100 ohm of wiring lies between VDD, the rppd and the
+       VDDL label. The lower VDDL slows the starved stage further. With the
+       chain-sized taper, which draws more from VDDL, the extracted block
+       gives 1.4% at VCTRL 1.2 V against 44.7% on the schematic.
+     - high
+     - Open: the VDDL and VDD feeds of ``ook_pa`` need wide straps from the
+       pins to the rppd and from the rppd to the driver (``miss:extracted:vddl_drop``,
+       ``miss:layout:driver_wiring``).
+     - ``studies/vddl_load/extracted.md``; the sizing bench of ``signoff
+       run``
 
+
+Review of the sizing model
+--------------------------
+
+Points 27 and 28 of *Design review of the plan* came from runs of the
+committed schematic after step 3, made with decks of their own, and points 29
+to 33 from a review of the changed plan. The sizing tool now integrates the
+whole driver chain (README, section "Sizing"), and the sizing bench of
+``signoff run`` compares it with ``ook_pa`` on the board.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 28 7 26 21
+
+   * - No.
+     - Point
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - The loop locks, but the M1 gate pulse loses the output power
+     - Closed loop on the schematic: 24.0% to 24.4% at seven conditions, but
+       G1 peaked at 1.113 V at tt and 0.953 V at ss 0 C, and the block gave
+       -6.95 dBm and 15.3% global efficiency at tt 27 C against the model's
+       -2.84 dBm and 34.6%. The model took the last stage's edge from an
+       ideal input and left out the sense path on G1.
+     - high
+     - ``pasizer/chain.py`` integrates G1 in time through the NAND, the
+       starved first stage at the control current, every stage and both sense
+       inverters, at the loaded VDDL, and the model's gate waveform, drive
+       power and VDDL power come from it. P_loop is read from operating points
+       of the committed cells (``pasizer power``: 31.1 uA at tt 27 C, against
+       the earlier allowance of 15 uA).
+     - ``tests/test_chain.py``: the committed ``pa_switch`` at the model's 25%
+       point at tt 27 C, G1 peak 1.168 V against 1.154 V in ngspice, 10-90%
+       rise 60.7 ps against 60.4 ps and fall 63.6 ps against 61.3 ps, duty
+       25.01% against 24.57%. Pout and efficiency of the block stay open until
+       the tran bench runs.
+   * - 28
+     - The model is optimistic at small duty, and 45% cannot be forced
+     - ``pa_switch`` alone with VCTRL held: the model 98% high at 15% and 29%
+       at 20%; the duty tops out at 41.3% at tt.
+     - high
+     - The chain model, the sizing bench (``benches/``), and a forced range
+       of 15% to 45% at tt as a rule of ``pasizer size``.
+     - Sizing bench on the schematic (``signoff sim signoff/ook_pa.toml
+       sizing --corner tt --schematic``): 15.66% to 44.73% reached, model
+       within 6.06% of ngspice, optimum 1.28 points off. On the extracted
+       block the duty reaches only 1.4% at VCTRL 1.2 V (L4), so both rows
+       stay open. The model's forced range at tt is 4.6% to 46.2%.
+   * - 29
+     - A peak rule on G1 passes the block that fails at tt
+     - The block of point 27 peaks above 0.9 VDD at tt and still loses 4 dB,
+       3 dB of it to the pulse's shape.
+     - high
+     - ``pasizer size`` holds G1 above 0.9 VDD for two thirds of its width at
+       VDD/2 from 20% to 30% at every corner, with the sense load, in place of
+       the peak rule.
+     - ``tests/test_sizing.py`` (the rule at and just under two thirds).
+       Not met: the sized chain never stays above 0.9 VDD at 20% at ss in the
+       model (``miss:sizing:share``), and peaks at 1.057 V in ngspice at ss
+       0 C (``miss:sizing:gate_peak``).
+   * - 30
+     - The OFF-to-ON VDDL step fails the OOK rise at ss 0 C
+     - VDDL 65.5 mV high at restart, envelope 1.46 times its settled value,
+       a rise of 6.15 ns against 5 ns.
+     - high
+     - ``pasizer size`` holds the envelope's move at 25% to 1.5% per 10 mV of
+       VDDL at every corner, with VCTRL held.
+     - ``tests/test_sizing.py`` (the rule just past 1.5%). Not met: 62.6% per
+       10 mV at ss 0 C in the model, about 2.4% at tt
+       (``miss:sizing:envelope``). The ook bench, which judges the rise
+       itself, is not written yet (``ook_pa:spec:ook_rise``).
+   * - 31
+     - The near-settled start check voids the three-PMOS fault
+     - A first-block check against the start table voids the run of the
+       faulted design (28.09% then 31.89% against 24.28%), and signoff counts
+       a void as no catch.
+     - high
+     - The duty bench judges settling on its own blocks and voids only at its
+       block limit; a separate test holds the table on the nominal design.
+     - Open: the duty bench and the fault are not built
+       (``ook_pa:spec:duty_mismatch``, ``unbuilt:fault:three_reference_pmos``).
+   * - 32
+     - A larger step outside the window moves the lock point
+     - With a 10 ps bound VCTRL ends 2.7 mV lower, with 20 ps 7.5 mV lower and
+       the first block 0.43 points off.
+     - medium
+     - One bound of T/100 in every block of a loop run.
+     - The sizing bench holds 4.0984 ps in every block. The loop benches are
+       not built yet.
+   * - 33
+     - The CI budget does not close on two cores
+     - The plan's run list came to 65 to 69 minutes on two cores before
+       extraction, DRC, LVS and pytest.
+     - high
+     - The run list is rebuilt from one timed extracted run of each bench as
+       the benches come, with 15% to spare.
+     - One run of ``.ci/run`` on two cores at commit bbe4a75: 361 s, of
+       which the sizing bench on the extracted ``ook_pa`` took 198 s (README,
+       section Tests). The tran, duty, supply and ook benches are not timed
+       yet.

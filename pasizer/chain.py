@@ -17,6 +17,8 @@ from pasizer.switch_check import read_columns
 STEPS = 200  # per RF period
 COARSE_STEPS = 50  # in the runs that place the loaded VDDL
 SETTLE = 0.375  # of a period from the static state before the kept period
+SETTLE_TOLERANCE_V = 0.02  # G1 against its value one period earlier
+EXTRA_PERIODS = 4  # at most, for a chain whose delay outlasts the first settle
 VDDL_SPAN_V = 0.1  # between the two VDDLs of the coarse runs
 FILTER_START = 0.25  # sense filter node, times VDDL, held through the run
 RF_EDGE_S = 50e-12
@@ -587,9 +589,10 @@ class Chain:
             change = np.linalg.solve(system, right[..., None])[..., 0]
         return state + change, currents
 
-    def march(self, state, known, count, steps):
-        """`count` steps of a period over `steps` from phase 0: the states and the currents into every node."""
-        rf = self.rf(np.arange(count + 1) * (self.period / steps))
+    def march(self, state, known, count, steps, first=0):
+        """`count` steps of a period over `steps` from step `first` after phase 0: the states and the currents
+        into every node."""
+        rf = self.rf(np.arange(first, first + count + 1) * (self.period / steps))
         rate = steps / self.period
         history = np.empty((count + 1,) + state.shape)
         history[0] = state
@@ -615,7 +618,24 @@ class Chain:
         settle = math.ceil(SETTLE * steps)
         known = self.inputs(vctrl, vddl, FILTER_START * vddl)
         history, currents = self.march(self.start(len(vctrl), vddl), known, settle + steps, steps)
-        return history[settle:-1], currents[settle:], settle, known[:, self.known.index("F")]
+        history, currents = history[settle:], currents[settle:]
+
+        # A long chain is still moving after the first settle, so its lanes run on a period at a time until
+        # G1 repeats. The starved first stage's own nodes drift for many periods where VCTRL leaves it
+        # without current, and are not waited for.
+        for extra in range(EXTRA_PERIODS + 1):
+            change = np.abs(history[-1][:, self.g1] - history[0][:, self.g1])
+            moving = np.nonzero(change > SETTLE_TOLERANCE_V)[0]
+            if not len(moving):
+                break
+            if extra == EXTRA_PERIODS:
+                lane = moving[np.argmax(change[moving])]
+                raise PasizerError(f"the chain has not settled after {EXTRA_PERIODS + 1} periods at VCTRL = "
+                                   f"{vctrl[lane]:.3f} V, VDDL = {vddl[lane]:.3f} V, {self.corner} {self.temp} C: "
+                                   f"G1 moves by {change[lane] * 1e3:.0f} mV a period")
+            more, flows = self.march(history[-1][moving], known[moving], steps, steps, settle)
+            history[:, moving], currents[:, moving] = more, flows
+        return history[:-1], currents, settle, known[:, self.known.index("F")]
 
     def loaded_vddl(self, vctrl, standing):
         """VDD less the VDDL filter's drop at the block's VDDL current.

@@ -57,14 +57,16 @@ def command_size(args):
     design = design_file.load(args.design)
     check_kit(args.kit or design["kit"])
     sizing.check_ranges(vdd, freq, args.tables)
+    allowed = sizing.check_allowed(args.allow_miss)
 
     words = ["--pout", args.pout, "--vdd", args.vdd, "--freq", args.freq] + (["--kit", args.kit] if args.kit else [])
+    words += [word for rule in sorted(allowed) for word in ("--allow-miss", rule)]
     command = "pasizer size " + " ".join(shlex.quote(word) for word in words)
-    result = sizing.Sizer(target, vdd, freq, design, args.tables).size()
-    data = sizing.updated_design(design, result, target, vdd, freq, command)
+    result = sizing.Sizer(target, vdd, freq, design, args.tables, allowed).size()
+    data = sizing.updated_design(design, result, target, vdd, freq, command, allowed)
     design_file.validate(data)
 
-    for line in sizing.table_lines(result, target):
+    for line in sizing.table_lines(result, target, allowed):
         print(line)
     out = args.out or args.design
     sizing.write_design(data, out)
@@ -147,7 +149,7 @@ def main(argv=None):
     tables.add_argument("--out", type=Path, default=Path("tables"))
     tables.set_defaults(run=command_tables)
 
-    size = commands.add_parser("size", help="size the switch pair, the last driver stage and the drain network")
+    size = commands.add_parser("size", help="size the switch pair, the driver taper and the drain network")
     size.add_argument("--pout", required=True, help="output power at the slow corner, e.g. -5dBm or 0.3mW")
     size.add_argument("--vdd", required=True, help="supply, e.g. 1.2 or 1.2V")
     size.add_argument("--freq", required=True, help="carrier, e.g. 2.44GHz or 2440MHz")
@@ -156,6 +158,9 @@ def main(argv=None):
                       help="design file read for the kit, the driver and the power figures")
     size.add_argument("--out", type=Path, help="where the sized design is written; the --design file when left out")
     size.add_argument("--plot", type=Path, default=Path("build/sizing/efficiency_vs_duty.png"))
+    size.add_argument("--allow-miss", action="append", default=[], metavar="RULE",
+                      help="write the best answer found although this rule (pout, share, envelope or range) "
+                           "is missed; the miss is printed and kept in the design file; repeatable")
     size.add_argument("--tables", type=Path, default=TABLES_FOLDER, help="device tables of `pasizer tables`")
     size.set_defaults(run=command_size)
 

@@ -381,11 +381,13 @@ class Model:
             node = vdd - float(nmos.vth(min(max(node, 0.0), 1.2)))
         return node
 
-    def point(self, sizes, corner, temp, vdd, duty, gate=None, passes=None):
-        """The model at one condition; `gate` replaces the driver's waveform (for an ideal pulse)."""
+    def point(self, sizes, corner, temp, vdd, duty, gate=None, passes=None, chained=None):
+        """The model at one condition; `gate` replaces the driver's waveform (for an ideal pulse), and
+        `chained`, a chain result already run, gives G1 and the drive power in place of a new search."""
         grid, _ = stack(corner, temp, sizes.ratio, round(vdd, 6), self.folder)
-        chained = None
-        if gate is not None:
+        if chained is not None:
+            gate, peak = chained.centred_g1(ANGLES), chained.g1.peak_v
+        elif gate is not None:
             peak = float(np.max(gate))
         elif self.driver is not None:
             gate, peak, chained = self.chain_gate(sizes, corner, temp, vdd, duty)

@@ -355,7 +355,7 @@ def test_changes_reach_the_rendered_devices():
     netlist = study.netlist_of(committed(), {"control.rise_wp_um": 16.0, "driver.wp_um.2": 4.8})
     assert "XMPR RS PG VDDL VDDL sg13_lv_pmos w=16.0u l=0.13u ng=4" in netlist
     assert "XMP3 D3 D2 VDDL VDDL sg13_lv_pmos w=4.8u l=0.13u ng=2" in netlist
-    assert "XMP2 D2 D1 VDDL VDDL sg13_lv_pmos w=1.2u" in netlist
+    assert f"XMP2 D2 D1 VDDL VDDL sg13_lv_pmos w={committed()['driver']['wp_um'][1]}u" in netlist
 
 
 def test_variant_leaves_the_design_alone():

@@ -42,7 +42,7 @@ Ports of `pa_switch`, in netlist order:
 | G1 | M1 gate, to the loop's sense inverter |
 | PA_OUT | drain of M2, to the off-chip drain inductor and match |
 
-The sizes of M1, M2 and the last driver stage in `design/ook_pa.json` are those that `pasizer size` returned (next section): M1 14.22 um in 9 fingers, M2 42.56 um in 28 fingers, lengths 0.13 um, last stage NMOS 4.87 um and PMOS 9.74 um. The control stage and the first four driver stages come from the rise-time study below.
+The sizes of M1, M2 and driver stages 2 to 5 in `design/ook_pa.json` are those that `pasizer size` returned (next section): M1 20.02 um in 13 fingers, M2 40.04 um in 26 fingers, lengths 0.13 um, and NMOS/PMOS of 1.50/1.50, 2.73/6.82, 4.96/9.93 and 9.00/18.00 um. The NAND, the control stage and the first stage come from the rise-time study below.
 
 ## Sizing
 
@@ -50,13 +50,19 @@ The sizes of M1, M2 and the last driver stage in `design/ook_pa.json` are those 
 |---|---|
 | `pasizer tables [--workers N] [--out DIR]` | sweeps sg13_lv_nmos and sg13_lv_pmos in batch ngspice at tt, ss and ff and at 0, 27 and 85 C (L of 0.13, 0.5 and 1 um; Vgs and Vds from 0 to 1.5 V; Vsb to 1.2 V), on a 3 um device of two fingers, and writes ID, gm, gds, Cgg, Cgd and Cdb per um, a threshold table and `manifest.json`, which records the command; an AC run checks the capacitances against the admittance of the device |
 | `pasizer power` | runs operating points of the committed `duty_loop` and of the control stage of `pa_switch` at the nine corners and temperatures, with the loop's nodes held at their settled values from `design/loop_start.csv` and G1 low, and writes the loop's standing current with DATA high and low and the control stage's current into the `power` section of the design file (tt 27 C: 31.08 uA, 31.06 uA and 50.80 uA, run of 2026-12-23 in 3 s). With DATA low VDDL is held at its ON value, so the OFF figure reads low |
-| `pasizer size --pout -5dBm --vdd 1.2 --freq 2.44GHz` | sizes M1, M2, the last driver stage and the off-chip drain network, prints a table, writes the design file and plots the predicted global efficiency against duty (`build/sizing/efficiency_vs_duty.png`) |
+| `pasizer size --pout -5dBm --vdd 1.2 --freq 2.44GHz` | sizes M1, M2, driver stages 2 to 5 and the off-chip drain network with the driver chain model, prints a table, writes the design file and plots the predicted global efficiency against duty (`build/sizing/efficiency_vs_duty.png`); `--allow-miss RULE` (pout, share, envelope) writes an answer that misses that rule, and the table says by how much |
 
 `--pout` takes dBm, W, mW or uW, `--freq` Hz, kHz, MHz or GHz, and `--vdd` volts with or without the V. `--design` names the design file that the driver, the kit and the power figures are read from, and the answer goes back into it unless `--out` names another file. A supply or frequency outside the tables' range (0 V to 1.5 V with 50 mV to spare for the worst case, 10 MHz to 20 GHz), an unknown or missing unit, a missing or garbled table, a kit other than ihp-sg13g2 (the tests use `nokit`) or a Pout that cannot be reached (the message gives the largest that can) stop it with a message, and nothing is written.
 
-The model: the drain efficiency of a switch of resistance Ron conducting for the duty cycle into a high-Q tuned load is derived in sympy in `pasizer/efficiency.py` and kept as code. The sizing model in `pasizer/model.py` replaces the constant Ron by the tables' current of the M1/M2 stack (M2's threshold with its body effect), drives M1's gate with the RC edge of the last driver stage sized from the tables, and adds the drain current's harmonics through the network's impedance. The network (`pasizer/network.py`) is a feed inductor from the drain to the supply through the 5 ohm shared resistance, a shunt capacitor at the drain, and a series inductor into 50 ohm behind a DC block, at Q 40 for inductors and 200 for capacitors. Global efficiency is Pout over the drain power, the last stage's switched charge at VDD, and the VDDL power of the front end and the loop: the front end's VDDL current is the control stage study's figure, moved by the change in the last stage's input capacitance, and the loop's bias is an estimate of 15 uA (the `power` section of the design file). scipy maximises global efficiency at tt 27 C and 25% duty with Pout at the target at ss (0, 27 and 85 C), M2's Vds at most 1.5 V at 30% duty and 1.25 V at every corner and temperature, and G1 reaching 0.9 VDD at 20% duty at ss, for M2/M1 ratios of 1.5, 2 and 3; the fingers are then put on the layout grid and the load solved again.
+The model: the drain efficiency of a switch of resistance Ron conducting for the duty cycle into a high-Q tuned load is derived in sympy in `pasizer/efficiency.py` and kept as code. The sizing model in `pasizer/model.py` replaces the constant Ron by the tables' current of the M1/M2 stack (M2's threshold with its body effect) and adds the drain current's harmonics through the network's impedance. The network (`pasizer/network.py`) is a feed inductor from the drain to the supply through the 5 ohm shared resistance, a shunt capacitor at the drain, and a series inductor into 50 ohm behind a DC block, at Q 40 for inductors and 200 for capacitors.
 
-The run of `pasizer size --pout -5dBm --vdd 1.2 --freq 2.44GHz` on 2026-12-23 (7.9 s) gave the committed design: drain load 485 ohm, feed inductor 24.27 nH, shunt 0.515 pF, series 11.99 nH, DC block 2.692 pF, network efficiency 85.1%, Pout -5.00 dBm at ss 85 C and -2.84 dBm at tt 27 C, drain efficiency 48.3% and global efficiency 34.6% at tt 27 C, optimum duty 35.4%, and a largest Vds of 1.495 V. These are model figures; `doc/design_review.rst`, section "Sizing tool", says what they mean for the plan and how they compare with ngspice. The tables take 4.1 MB of CSV; `pasizer tables --workers 4` made them in about 7 s.
+M1's gate waveform comes from `pasizer/chain.py`, which integrates the whole driver in time from the tables, at T/200: the NAND, the first stage starved by the rise-time PMOS at the current that VCTRL sets through the control stage, every later stage with the next stage's gate and its own drains as load, and on G1 the M1 gate and both sense inverters. VDDL is taken where the chain's own VDDL current, the control current and the loop's standing current (`pasizer power`) meet the VDDL filter's line. The duty is read at VDD/2, and VCTRL is searched for each duty. The chain's VDD and VDDL currents give the drive and loop power, so global efficiency is Pout over the drain power and all the chain's switched charge and standing current. Against ngspice on the committed `pa_switch` of commit d783614 at tt 27 C and 25% (`tests/test_chain.py`), G1 peaked at 1.168 V against 1.154 V, its 10-90% edges were 60.7 and 63.6 ps against 60.4 and 61.3 ps, and the duty 25.01% against 24.57%. One chain run costs 20 ms to 60 ms of CPU.
+
+scipy and a coordinate search maximise global efficiency at tt 27 C and 25% over W1, the second stage, the last stage and the skew of the third stage (stages 3 to 5 on a geometric taper, PMOS twice the NMOS except in stage 3), with the load solved for Pout at the target at ss, under these rules: Pout at the target at ss 0, 27 and 85 C; M2's Vds at most 1.5 V at 30% duty and 1.25 V at every corner and temperature; G1 above 0.9 VDD for two thirds of its width at VDD/2 from 20% to 30% duty at every corner; the envelope moving by at most 1.5% per 10 mV of VDDL at 25% at every corner; and a forced duty from 15% to 45% at tt with VCTRL from 0 V to VDD.
+
+The run of `pasizer size --pout -5dBm --vdd 1.2 --freq 2.44GHz --allow-miss envelope --allow-miss pout --allow-miss share` on 2026-12-23 (7.5 s) gave the committed design. The rules cannot all be met by this circuit, and the tool says so: Pout at ss 85 C is -7.11 dBm (2.11 dB short), G1 never stays above 0.9 VDD at 20% at ss 0 C, and the envelope moves by 62.6% per 10 mV of VDDL at ss 0 C (about 2.4% at tt). The Vds bound (1.495 V) and the forced range (4.6% to 46.2% at tt) are met. At tt 27 C the model gives -3.06 dBm, 44.1% drain and 24.7% global efficiency, an optimum duty of 42.4% and VCTRL at 25% from 0.664 V (ff 85 C) to 1.091 V (ss 0 C), with a drain load of 375 ohm, a feed inductor of 20.14 nH, a shunt of 0.599 pF, a series inductor of 10.17 nH and a DC block of 3.475 pF. Without `--allow-miss` the command stops with these misses and writes nothing. Each miss is listed in `signoff/pending`. The tables take 4.1 MB of CSV; `pasizer tables --workers 4` made them in about 7 s.
+
+The sizing bench of `signoff run` (`benches/sizing.sp`, rendered by `benches/generate.py` from `benches/sizing.sp.j2`, the board template, the design file and the tt 27 C row of `design/loop_start.csv`; run the generator after a change of the design) runs `ook_pa` on the board with VCTRL held through its port, searches VCTRL in the deck for 15%, 20% and so on to 45% at a T/100 step, and `benches/sizing_post.py` compares the measured global efficiency and optimum duty with the model's at the measured duties. `benches/measure.py` holds the Pout, supply power and duty code for the benches to come. On the schematic (`signoff sim signoff/ook_pa.toml sizing --corner tt --schematic`, 2026-12-23, about 2 minutes) the duties reached 15.66% to 44.73%, the model's efficiency was within 6.06% of ngspice at every point and its optimum duty 1.28 points from the simulated one (42.43% against 43.72%), so both rows hold there. On the extracted block of the same design the duty reaches only 1.4% with VCTRL at 1.2 V, because of the wiring of the drawn driver and of VDDL (section Layout, and `signoff/pending`), so neither row can be judged there yet.
 
 ## Layout
 
@@ -145,7 +151,9 @@ Each figure past its limit is listed in `signoff/pending` (`miss:extracted:...`)
 
 pytest covers the design file's bad inputs (missing or garbled file, missing key, zero or negative size, a fractional finger count, an even stage count, a sense path of other than two inverters, a ladder of fewer than two PMOS, the kit name `nokit`), every template rendered with one variable removed, the ports, device counts and wiring of the three rendered netlists (the reference ladder's bulks on their sources with four and with three PMOS, the sense path in phase with G1, the amplifier's sense, the hold switches), the flattened MOS list of `ook_pa` that the Vds measurements will use, the finger and MIM unit rules of the netlists (at and just past 10 um and 30 um), the Magic file reader, finger handling and row order of `pa_switch`, the shelf layout (turned shapes, stacking rules, one trunk for each net in two channels, trunks kept apart and off keepouts, the guard ring and its ties, port labels), the loop's floorplan (every device once, matched groups between equal dummies, a device that no shelf names refused), the drawn `ook_pa` within 200 by 200 um with its ports and probed nets labelled, the guard-ring check on layouts built in code (a gap of one 5 nm grid step in the p+ and in the Metal1, a device outside, missing contacts, a ring off VSS, the best of two rings in both orders, missing and garbled GDS), the EXTBlock step, the ngspice runner and result parser, the pulse reader, and the studies' measurement code and choices, each with a case just past its limit, unequal values in both orders where a worst is picked, and missing or garbled logs and waveforms. One figure of each kind that a loop study reports is checked against a hand figure or a second run: an ideal pulse through the sense path, equal resistors in place of the ladder, the VDDL drop against its current times the rppd, the RC ripple against 100 mV tanh(T/4RC), a leak of known current on a capacitor, and the AC gain of the opened loop against the slope of a DC sweep.
 
-For the sizing tool, pytest compares the tables' NMOS ID, gm and Cgg with a direct ngspice operating point at a grid point (within 1%) and at a cell centre (within the interpolation error that the table's own curvature bounds), compares the sympy drain result with a numerical integration of the switch current at three points and with hand calculations (the Ron to 0 limit and one finite Ron), runs `pasizer size` against the committed design and times it, refuses each kind of bad input, picks the worst Vds and the smallest Pout from unequal values in both orders, and puts the Vds bound just past its limit. `tests/test_switch_check.py` runs the sized M1/M2 with the tool's network in ngspice, first with an ideal 25% gate pulse and then driven by the last stage, and holds the model's swing and Pout within 5% of the run's, its drive power within 15%, its edges within 30%, and its Vds peak between the run's and 0.1 V above it. Two more runs check the front end's VDDL current that the model adds to the budget: the step that a wider last stage brings (within 30% of ngspice), and the whole figure against the committed cell at the rise-time study's check point (within 15%). A last run puts the committed driver chain at 20% duty at ss 0 C with VDDL at 1.1 V against the sizing's G1 bound of 0.9 VDD; it peaks at 0.980 V, and the case is kept as an expected failure (`xfail`, strict) under `miss:sizing:gate_peak` in `signoff/pending`, so that it fails CI once it passes and the row must go.
+For the sizing tool, pytest compares the tables' NMOS ID, gm and Cgg with a direct ngspice operating point at a grid point (within 1%) and at a cell centre (within the interpolation error that the table's own curvature bounds), compares the sympy drain result with a numerical integration of the switch current at three points and with hand calculations (the Ron to 0 limit and one finite Ron), runs `pasizer size` against the committed design and times it, refuses each kind of bad input, picks the worst Vds and the smallest Pout from unequal values in both orders, and puts the Vds bound just past its limit. `tests/test_switch_check.py` runs the sized M1/M2 with the tool's network in ngspice, first with an ideal 25% gate pulse and then driven by the last stage, and holds the model's swing and Pout within 5% of the run's, its drive power within 15%, its edges within 30%, and its Vds peak between the run's and 0.1 V above it. Two more runs check the front end's VDDL current that the model adds to the budget: the step that a wider last stage brings (within 30% of ngspice), and the whole figure against the committed cell at the rise-time study's check point (within 15%). A last run puts the committed driver chain at 20% duty at ss 0 C with VDDL at 1.1 V against 0.9 VDD; it peaks at 1.057 V. That case, the RC-edge model's edges and Pout with the sized last stage, the design file's front-end current budget against the cell, and the chain's loaded VDDL against its filter line at 25% fail on the sized design, and each is kept as an expected failure (`xfail`, strict) under its `miss:` row in `signoff/pending`, so that it fails CI once it passes and the row must go.
+
+`tests/test_chain.py` holds the chain model to a run of the committed `pa_switch` at tt 27 C (G1 peak within 2%, 10-90% edges within 20%, duty within 2 points, VDDL and VDD currents within 15%), and checks the control current, the rppd resistance, the shape and runt rules just past their limits and bad sizes. `tests/test_sizing.py` puts each sizing rule just past its limit and picks the worst condition from unequal values in both orders. `tests/test_sizing_bench.py` covers the bench's post script: a case just past 20% and 5 points, the largest error and the three best points in both orders, missing and garbled waveforms, the parabola's vertex against a hand figure, and Pout, efficiency and duty from known waveforms. `tests/test_standing.py` checks `pasizer power` against a hand figure of the control current and on written logs.
 
 The three planted faults of the layout are in `tests/faults/` and are run by `signoff run` on a copy of the project: a cascode gate shorted to its drain in the layout only, caught by lvs; a via2 cut too close to another, caught by drc; and `duty_loop` drawn without its guard ring, caught by `make check-guard`.
 
