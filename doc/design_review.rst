@@ -10,8 +10,9 @@ change after the rise-time PMOS study", points 10 to 16). The tables below
 keep track of what covers each fault as the block is built.
 
 Three cells exist, and all three are drawn and clean in drc, lvs and pex with
-rc extraction (section "Layout" below). ``pa_switch`` is in its second
-revision, with the switch and last driver stage sized by ``pasizer size``.
+rc extraction (section "Layout" below). ``pa_switch`` is in its third
+revision, with the switch and driver stages 2 to 5 sized by ``pasizer size``
+on the chain model.
 ``duty_loop`` and ``ook_pa`` follow the loop change below. ``pa_switch``
 contains the NAND, the control stage (a degenerated NMOS driven by VCTRL and
 a PMOS mirror whose output device is the rise-time PMOS), a five-stage driver

@@ -84,15 +84,15 @@ In `pa_switch` the small devices sit in one row, each in its own guard ring, in 
 
 `pasizer check-guard GDS` (KLayout Python) checks the guard ring on the written GDS. The MOS gates, MIMs and rppd bodies of the `duty_loop` instance must lie in the hole of a closed ring of p+ active, whose Metal1 closes as well, with a contact within 1 um of every point of the ring, and whose Metal1 reaches a VSS label of the top cell through metal and vias. It names the cause and exits non-zero on a missing ring, a gap in the p+ or the Metal1 (one 5 nm grid step is enough), a device outside the ring, missing contacts, a ring off VSS, and a missing or unreadable GDS. `make test` runs it on `build/gds/ook_pa.gds`.
 
-The `signoff run` of `.ci/run` on a fresh clone of commit bbe4a75 (2026-12-23), on the layout that commit ff3fc53 drew, gave:
+The `signoff run` of `.ci/run` on a fresh clone of commit 5b069e9 (2026-12-23), with the chain-sized taper, gave:
 
 | cell | area (um2) | drc | lvs | wiring in the rc extraction |
 |---|---|---|---|---|
-| `pa_switch` | 3736.5 (152.5 by 24.5 um) | no violation | 23 devices, 8 ports | 204.7 fF, 632 resistors |
-| `duty_loop` | 14450.2 (180.5 by 80 um) | no violation | 51 devices, 5 ports | 656.1 fF, 1147 resistors |
-| `ook_pa` | 26313.0 (180.5 by 145.7 um) | no violation | 95 devices, 6 ports | 1262 fF, 2993 resistors |
+| `pa_switch` | 3836.5 (156.6 by 24.5 um) | no violation | 23 devices, 8 ports | 222.8 fF, 704 resistors |
+| `duty_loop` | 14450.2 (180.6 by 80.0 um) | no violation | 51 devices, 5 ports | 656.1 fF, 1147 resistors |
+| `ook_pa` | 26313.0 (180.6 by 145.7 um) | no violation | 95 devices, 6 ports | 1280 fF, 2873 resistors |
 
-`ook_pa` is within its area goal of 40,000 um2, and the three layout faults were caught.
+`ook_pa` is within its area goal of 40,000 um2, and the three layout faults were caught. The studies on the extracted cells below ran on the earlier layout of commit ff3fc53, with the taper that the rise-time study chose.
 
 ## Set-up
 
@@ -157,4 +157,4 @@ For the sizing tool, pytest compares the tables' NMOS ID, gm and Cgg with a dire
 
 The three planted faults of the layout are in `tests/faults/` and are run by `signoff run` on a copy of the project: a cascode gate shorted to its drain in the layout only, caught by lvs; a via2 cut too close to another, caught by drc; and `duty_loop` drawn without its guard ring, caught by `make check-guard`.
 
-CI time on two cores: 361 s wall clock, from one run on 2026-12-23 of `env HOME=<empty folder> taskset -c 0,1 bash .ci/run` in a fresh clone of commit bbe4a75, which holds the three drawn cells and the sizing bench. The apt packages were already installed on that machine, so their download is not in the figure; the Python packages were installed into a new `.venv`. pytest took 91 s (1477 cases and one expected failure), drc, lvs and pex of the three cells 33 s, the three layout faults 33 s, and the sizing bench on the extracted `ook_pa` 198 s. It ended in SIGNOFF OPEN, with the lock not applicable because the clone had no `../shared` beside it. The limit is 60 minutes; the tran, duty, supply and ook benches still to come will take most of it.
+CI time on two cores: 242 s wall clock, from one run on 2026-12-23 of `env HOME=<empty folder> taskset -c 0,1 bash .ci/run` in a fresh clone of commit 5b069e9. The apt packages were already installed on that machine, so their download is not in the figure; the Python packages were installed into a new `.venv`. pytest took 94 s (1511 cases and five expected failures), drc, lvs and pex of the three cells 31 s, the three layout faults 30 s, and the sizing bench 79 s, which stops after its first search because the extracted block gives no 25% pulse. With a bench that sweeps the whole range, one run at commit bbe4a75 took 361 s, 198 s of it in the sizing bench on the extracted `ook_pa`. Both ended in SIGNOFF OPEN, with the lock not applicable because the clone had no `../shared` beside it. The limit is 60 minutes; the tran, duty, supply and ook benches still to come will take most of it.
