@@ -20,6 +20,7 @@ from pasizer.netlist import render_cell  # noqa: E402
 from pasizer.ngspice import SimulationError  # noqa: E402
 from pasizer.spice import environment as jinja_environment  # noqa: E402
 from pasizer.spice import finger_count, parse_subckt, value_um  # noqa: E402
+from pasizer.sweep import LOCK_DUTY, bracket, crossing, gain_at, pulse_bracket, value_at  # noqa: E402,F401
 
 BUILD = ROOT / "build" / "studies" / "duty_range"
 RESULTS = STUDY / "results.md"
@@ -37,7 +38,7 @@ CORNER_TEMPS = (("tt", 27), ("ss", 0), ("ss", 85), ("ff", 0), ("ff", 85))
 # RULES
 # Duty that VCTRL from 0 V to VDD must reach at each corner, low end then high end
 RANGE = {"tt": (15.0, 45.0), "ss": (20.0, 35.0), "ff": (20.0, 35.0)}
-GAIN_TARGET = 25.0
+GAIN_TARGET = LOCK_DUTY
 GAIN_LIMIT = 2.0  # duty points per 10 mV
 GAIN_CONDITIONS = (("tt", 27), ("ss", 0), ("ff", 85))
 CONFIRM_TOLERANCE = 0.5  # points, a rerun at the interpolated VCTRL for 25%
@@ -233,60 +234,14 @@ def read_point(path, vctrl, vddl_current, vdd_current, period, periods=WINDOW_PE
                  vdd_current)
 
 
-def ordered(points):
-    if len(points) < 2:
-        raise SimulationError("fewer than two points in the sweep")
-    return sorted(points, key=lambda point: point.vctrl)
-
-
 def clean(point):
     return point.duty == 0 or (point.regular and point.settled)
-
-
-def bracket(points, target):
-    """The neighbouring points between which the duty first rises through the target, or None."""
-    sweep = ordered(points)
-    for low, high in zip(sweep, sweep[1:]):
-        if low.duty < target <= high.duty:
-            return low, high
-    return None
-
-
-def pulse_bracket(points, target):
-    """The bracket when its lower point is a pulse; a duty reached only from a vanished pulse is not reached."""
-    pair = bracket(points, target)
-    if pair is None or pair[0].duty <= 0:
-        return None
-    return pair
 
 
 def undecided(points, target):
     """True when the target's bracket holds a pulse train that is irregular or still moving."""
     pair = bracket(points, target)
     return pair is not None and not all(clean(point) for point in pair)
-
-
-def value_at(points, target, field):
-    """A field interpolated linearly to the target duty between two pulses, or None if not reached."""
-    pair = pulse_bracket(points, target)
-    if pair is None:
-        return None
-    low, high = pair
-    share = (target - low.duty) / (high.duty - low.duty)
-    return getattr(low, field) + share * (getattr(high, field) - getattr(low, field))
-
-
-def crossing(points, target):
-    return value_at(points, target, "vctrl")
-
-
-def gain_at(points, target=GAIN_TARGET):
-    """Duty points per 10 mV of VCTRL across the bracket of the target."""
-    pair = pulse_bracket(points, target)
-    if pair is None:
-        return None
-    low, high = pair
-    return (high.duty - low.duty) / (high.vctrl - low.vctrl) * 0.01
 
 
 def peak_at(points, target=GAIN_TARGET):

@@ -19,6 +19,7 @@ from pasizer import ngspice, pulses  # noqa: E402
 from pasizer.netlist import render_cell  # noqa: E402
 from pasizer.ngspice import SimulationError  # noqa: E402
 from pasizer.spice import environment as jinja_environment  # noqa: E402
+from pasizer.sweep import LOCK_DUTY, bracket, crossing, gain_at, ordered, pulse_bracket, value_at  # noqa: E402,F401
 
 BUILD = ROOT / "build" / "studies" / "rise_pmos"
 RESULTS = STUDY / "results.md"
@@ -38,7 +39,7 @@ RLOAD = 200.0
 
 # RULES
 TARGETS = (15.0, 20.0, 25.0, 30.0, 35.0)
-GAIN_TARGET = 25.0
+GAIN_TARGET = LOCK_DUTY
 GAIN_LIMIT = 2.0  # duty points per 10 mV
 SWING_FRACTION = 0.9  # of VDD, lowest pulse peak at 25%
 SPAN = (20.0, 30.0)  # duty span that must sit inside the amplifier's range
@@ -99,53 +100,6 @@ def read_point(path, vctrl, static, supply, vdd=VDD, period=PERIOD, cycles=CYCLE
     return Point(vctrl, train.duty, train.lowest_peak, train.regular, train.settled, static, supply)
 
 
-def _sorted(points):
-    if len(points) < 2:
-        raise SimulationError("fewer than two points in the sweep")
-    return sorted(points, key=lambda point: point.vctrl)
-
-
-def bracket(points, target):
-    """The two neighbouring points between which the duty first rises through the target, or None."""
-    ordered = _sorted(points)
-    for low, high in zip(ordered, ordered[1:]):
-        if low.duty < target <= high.duty:
-            return low, high
-    return None
-
-
-def pulse_bracket(points, target):
-    """The target's bracket when it starts from a pulse, else None, because the duty jumps from a vanished one."""
-    pair = bracket(points, target)
-    if pair is None or pair[0].duty <= 0:
-        return None
-    return pair
-
-
-def value_at(points, target, field):
-    """A field of the points interpolated linearly to the target duty, or None if the target is not reached."""
-    pair = pulse_bracket(points, target)
-    if pair is None:
-        return None
-    low, high = pair
-    share = (target - low.duty) / (high.duty - low.duty)
-    return getattr(low, field) + share * (getattr(high, field) - getattr(low, field))
-
-
-def crossing(points, target):
-    """VCTRL at the target duty, by linear interpolation between two pulses; None if not reached."""
-    return value_at(points, target, "vctrl")
-
-
-def gain_at(points, target=GAIN_TARGET):
-    """Duty points per 10 mV of VCTRL across the bracket of the target."""
-    pair = pulse_bracket(points, target)
-    if pair is None:
-        return None
-    low, high = pair
-    return (high.duty - low.duty) / (high.vctrl - low.vctrl) * 0.01
-
-
 def peak_near(points, target):
     """Lower pulse peak of the two points either side of the target duty."""
     pair = bracket(points, target)
@@ -159,10 +113,10 @@ def monotonic(points, low=TARGETS[0], high=TARGETS[-1], tolerance=MONOTONIC_TOLE
 
     Returns (ok, worst fall in points). Irregular pulse trains inside the range count as a failure.
     """
-    ordered = _sorted(points)
-    start = max((k for k, point in enumerate(ordered) if point.duty < low), default=0)
-    stop = min((k for k, point in enumerate(ordered) if point.duty > high), default=len(ordered) - 1)
-    part = ordered[start:stop + 1]
+    sorted_points = ordered(points)
+    start = max((k for k, point in enumerate(sorted_points) if point.duty < low), default=0)
+    stop = min((k for k, point in enumerate(sorted_points) if point.duty > high), default=len(sorted_points) - 1)
+    part = sorted_points[start:stop + 1]
     worst = max([earlier.duty - later.duty for earlier, later in zip(part, part[1:])], default=0.0)
     clean = all(point.regular and point.settled for point in part if point.duty > 0)
     reached = crossing(points, low) is not None and crossing(points, high) is not None
