@@ -829,8 +829,8 @@ What the schematic shows
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 The figures below are those of the loop, hold and clamp studies run on the
-committed design (``studies/*/results.md`` name the design file's hash and
-commit), and of the sense accuracy, supply and VDDL load studies run on the
+design of commit 36db2fd (``studies/*/results.md`` name the design file's hash
+and commit), and of the sense accuracy, supply and VDDL load studies run on the
 netlists of commit 7f0c59a, which had the first sense inverter at 1.8/1.2 um,
 MIMs across the ladder diodes and a clamp sink of 16/2 um.
 
@@ -843,7 +843,7 @@ MIMs across the ladder diodes and a clamp sink of 16/2 um.
   of VDDL at every condition, and a third with three PMOS.
 - Sense accuracy within 1 point at every condition, at the cost of the G1 swing
   at ss (``miss:sense_study:g1_swing``).
-- Aggressor: not met at ss with the committed VDDL filter
+- Aggressor: not met at ss with VCTRL held and the committed VDDL filter
   (``miss:supply_study:aggressor``).
 - Hold: VCTRL holds to 0.5 mV, but the restart error reaches 2.75 points at
   ss 0 C (``miss:hold_study:restart``).
@@ -1052,3 +1052,11 @@ whole driver chain (README, section "Sizing"), and the sizing bench of
        which the sizing bench on the extracted ``ook_pa`` took 198 s (README,
        section Tests). The tran, duty, supply and ook benches are not timed
        yet.
+   * - 34
+     - Failed rows listed as unmeasured
+     - Closed loop, commit 6660739: the extracted block gives no G1 pulse; the
+       schematic misses efficiency at tt, and Pout, efficiency, aggressor and
+       OOK rise at ss.
+     - medium
+     - Each row states its failure.
+     - ``signoff/pending``

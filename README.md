@@ -4,7 +4,7 @@ A 2.4 GHz on-off-keyed transmitter power amplifier for energy-harvested sensor n
 
 ## The block
 
-`ook_pa` is made of three cells, each drawn and clean in drc, lvs and pex with rc extraction.
+`ook_pa` is made of three cells, each drawn and clean in drc, lvs and pex with rc extraction. The drawn block does not transmit yet, because the loop does not lock on the extracted `ook_pa`: it holds VCTRL at its top and G1 gives no pulse (`signoff/pending`).
 
 | cell | contents |
 |---|---|
@@ -14,13 +14,13 @@ A 2.4 GHz on-off-keyed transmitter power amplifier for energy-harvested sensor n
 
 With DATA high the NAND passes RF_IN, and five inverters bring it to the M1 gate (G1) in phase. VCTRL sets the current of an NMOS with an rppd in its source, and a PMOS mirror copies that current into the rise-time PMOS, which feeds the first inverter's pull-up. The rising edge of the first stage is therefore slowed by an amount that VCTRL sets, the four stages behind it square the edge up again, and the pulse at G1 is shorter than half a period. The duty rises with VCTRL. The mirror gate is decoupled to VDDL, so the rise-time PMOS keeps its source-gate voltage when VDDL moves. With DATA low the NAND output stays high and M1 stays off. The NAND, the control stage and the first four stages run from VDDL, the filtered supply, and the last stage runs from VDD. The cascode gate is tied to VDD through the rppd and held by the MIM capacitor.
 
-In `duty_loop` two inverters on VDDL copy the G1 pulse in phase, and the rppd/MIM filter averages it to about the duty times VDDL (node F). Four identical diode-connected PMOS, each in a well of its own tied to its source, divide VDDL, and their lowest node sits at a quarter of VDDL. A follower copies that tap into an rppd/MIM equal to the sense filter (node T), so both inputs of the amplifier see a VDDL change with the same time constant. The amplifier has a PMOS input pair, which suits the low common mode, and a symmetric output that drives VCTRL with gm times T less F, so the loop settles where the sensed duty is 25%. In the loop study it held VCTRL from 0.585 V (ff 85 C) to 0.984 V (ss 0 C) at the nine corners and temperatures, though its DC gain falls to 18 at the top of that range. VCTRL is held on a MIM to VSS, 40 by 40 um in four units of 20 by 20 um, because the kit's generator draws no plate larger than 30 um. While DATA is low a PMOS switch, driven from an inverter on DATA, disconnects the amplifier from VCTRL, and two NMOS switches on DATA hold F and T. A second ladder of three PMOS gives a third of VDDL, and when F rises above it a comparator and an inverter switch a current sink onto the amplifier output, which pulls the duty down (clamp near 33%). In `ook_pa` VDDL is made from VDD through an rppd into NMOS gate capacitance.
+In `duty_loop` two inverters on VDDL copy the G1 pulse in phase, and the rppd/MIM filter averages it to about the duty times VDDL (node F). Four identical diode-connected PMOS, each in a well of its own tied to its source, divide VDDL, and their lowest node sits at a quarter of VDDL. A follower copies that tap into an rppd/MIM equal to the sense filter (node T), so both inputs of the amplifier see a VDDL change with the same time constant. The amplifier has a PMOS input pair, which suits the low common mode, and a symmetric output that drives VCTRL with gm times T less F, so the loop settles where the sensed duty is 25%. The loop study ran on the design of commit 36db2fd. On the committed design (closed-loop runs of commit 6660739 on the specification's board, decks not in the project) VCTRL runs from 0.655 V (ff 85 C) to 1.065 V (ss 0 C), and at ss 0 C the loop settles with its amplifier at its output limit (1.086 V), where the amplifier's gain is 0.55 and the loop no longer regulates. VCTRL is held on a MIM to VSS, 40 by 40 um in four units of 20 by 20 um, because the kit's generator draws no plate larger than 30 um. While DATA is low a PMOS switch, driven from an inverter on DATA, disconnects the amplifier from VCTRL, and two NMOS switches on DATA hold F and T. A second ladder of three PMOS gives a third of VDDL, and when F rises above it a comparator and an inverter switch a current sink onto the amplifier output, which pulls the duty down (clamp near 33%). In `ook_pa` VDDL is made from VDD through an rppd into NMOS gate capacitance.
 
 Ports of `ook_pa`, in netlist order:
 
 | port | use |
 |---|---|
-| VDD | 1.2 V supply; the same board node feeds the off-chip drain inductor |
+| VDD | 1.2 V supply; the same board node feeds the off-chip drain inductor. At ss 0 C with 1.15 V the block stops working: the loop holds VCTRL at its top and G1 gives no pulse (closed-loop runs of commit 6660739 on the specification's board, decks not in the project) |
 | VSS | ground |
 | RF_IN | 2.44 GHz rail-to-rail square wave |
 | DATA | OOK data, high transmits |
@@ -60,7 +60,7 @@ M1's gate waveform comes from `pasizer/chain.py`, which integrates the whole dri
 
 scipy and a coordinate search maximise global efficiency at tt 27 C and 25% over W1, the second stage, the last stage and the skew of the third stage (stages 3 to 5 on a geometric taper, PMOS twice the NMOS except in stage 3), with the load solved for Pout at the target at ss, under these rules: Pout at the target at ss 0, 27 and 85 C; M2's Vds at most 1.5 V at 30% duty and 1.25 V at every corner and temperature; G1 above 0.9 VDD for two thirds of its width at VDD/2 from 20% to 30% duty at every corner; the envelope moving by at most 1.5% per 10 mV of VDDL at 25% at every corner; and a forced duty from 15% to 45% at tt with VCTRL from 0 V to VDD.
 
-The run of `pasizer size --pout -5dBm --vdd 1.2 --freq 2.44GHz --allow-miss envelope --allow-miss pout --allow-miss share` on 2026-12-23 (7.5 s) gave the committed design. The rules cannot all be met by this circuit, and the tool says so: Pout at ss 85 C is -7.11 dBm (2.11 dB short), G1 never stays above 0.9 VDD at 20% at ss 0 C, and the envelope moves by 62.6% per 10 mV of VDDL at ss 0 C (about 2.4% at tt). The Vds bound (1.495 V) and the forced range (4.6% to 46.2% at tt) are met. At tt 27 C the model gives -3.06 dBm, 44.1% drain and 24.7% global efficiency, an optimum duty of 42.4% and VCTRL at 25% from 0.664 V (ff 85 C) to 1.091 V (ss 0 C), with a drain load of 375 ohm, a feed inductor of 20.14 nH, a shunt of 0.599 pF, a series inductor of 10.17 nH and a DC block of 3.475 pF. Without `--allow-miss` the command stops with these misses and writes nothing. Each miss is listed in `signoff/pending`. The tables take 4.1 MB of CSV; `pasizer tables --workers 4` made them in about 7 s.
+The run of `pasizer size --pout -5dBm --vdd 1.2 --freq 2.44GHz --allow-miss envelope --allow-miss pout --allow-miss share` on 2026-12-23 (7.5 s) gave the committed design. The rules cannot all be met by this circuit, and the tool says so: Pout at ss 85 C is -7.11 dBm (2.11 dB short), G1 never stays above 0.9 VDD at 20% at ss 0 C, and the envelope moves by 62.6% per 10 mV of VDDL at ss 0 C (about 2.4% at tt). The Vds bound (1.495 V) and the forced range (4.6% to 46.2% at tt) are met. At tt 27 C the model gives -3.06 dBm, 44.1% drain and 24.7% global efficiency (under the specification's 25%, row efficiency_tt), an optimum duty of 42.4% and VCTRL at 25% from 0.664 V (ff 85 C) to 1.091 V (ss 0 C), with a drain load of 375 ohm, a feed inductor of 20.14 nH, a shunt of 0.599 pF, a series inductor of 10.17 nH and a DC block of 3.475 pF. Without `--allow-miss` the command stops with these misses and writes nothing. Each miss is listed in `signoff/pending`. The tables take 4.1 MB of CSV; `pasizer tables --workers 4` made them in about 7 s.
 
 The sizing bench of `signoff run` (`benches/sizing.sp`, rendered by `benches/generate.py` from `benches/sizing.sp.j2`, the board template, the design file and the tt 27 C row of `design/loop_start.csv`; run the generator after a change of the design) runs `ook_pa` on the board with VCTRL held through its port, searches VCTRL in the deck for 15%, 20% and so on to 45% at a T/100 step, and `benches/sizing_post.py` compares the measured global efficiency and optimum duty with the model's at the measured duties. `benches/measure.py` holds the Pout, supply power and duty code for the benches to come. On the schematic (`signoff sim signoff/ook_pa.toml sizing --corner tt --schematic`, 2026-12-23, about 2 minutes) the duties reached 15.66% to 44.73%, the model's efficiency was within 6.06% of ngspice at every point and its optimum duty 1.28 points from the simulated one (42.43% against 43.72%), so both rows hold there. On the extracted block of the same design the duty reaches only 1.4% with VCTRL at 1.2 V, because of the wiring of the drawn driver and of VDDL (section Layout, and `signoff/pending`), so neither row can be judged there yet.
 
@@ -118,9 +118,9 @@ Each study renders its own decks, runs ngspice in batch with one folder and one 
 | `python3 studies/sense_accuracy/run.py` | the sensed duty against the duty at G1 at 20%, 25% and 30% for nine sense and driver candidates; the chosen first sense inverter, 10.8/7.2 um, reads within -0.79 to +0.88 points at all nine conditions, and G1 then peaks under 0.9 VDD at 25% at ss (run at commit 7f0c59a) |
 | `python3 studies/supply/run.py` | open-loop duty per 10 mV of VDDL and VDD, and the 50 MHz aggressor with VCTRL held, for three VDDL filters; the committed one (203.5 ohm into 10 gates) moves the duty by up to 6.26 points at ss, against 3 (run on the netlists of commit 7f0c59a) |
 | `python3 studies/vddl_load/run.py` | VDDL drop at full load 66 mV to 72 mV (68.2 mV at tt 27 C, limit 100 mV), the ON/OFF step of 50 mV to 55 mV, gate capacitance of 12.6 fF/um2 and its leakage (same netlists as the supply study) |
-| `python3 studies/loop/run.py` | power-up from the rails on the board at all nine conditions: the loop locks at 23.96% to 24.42% (within 1 point of 25% except at ss 85 C, 1.04 points low) and settles in 303 ns to 590 ns; phase margin 56.7, 63.2 and 63.6 degrees at tt 27 C, ss 0 C and ff 85 C; with VCTRL started at its top the duty reaches 41.7%; writes `design/loop_start.csv` (full run about 42 minutes on three workers; the committed file comes from a `--reuse` run that took those power-ups) |
-| `python3 studies/hold/run.py` | a 1 us OFF bit at ss 0 C and ff 85 C at two DATA phases: VCTRL moves by 0.4 mV to 0.5 mV, but the first periods after restart read up to +2.75 points at ss 0 C against a limit of 2, while VDDL is 65 mV high; tt not run |
-| `python3 studies/clamp/run.py` | power-up at tt 27 C, ss 0 C and ff 85 C from three starts: the widest single pulse after 10 ns stays under 35% except with VCTRL started at the top (45.09% at ff 85 C); within the first 100 ns of an ideal supply step G1 is held high and M2 reaches 1.553 V at ss 0 C, and from 100 ns on every MOS device stays within 1.283 V |
+| `python3 studies/loop/run.py` | on the design of commit 36db2fd, power-up from the rails on the board at all nine conditions: the loop locks at 23.96% to 24.42% (within 1 point of 25% except at ss 85 C, 1.04 points low) and settles in 303 ns to 590 ns; phase margin 56.7, 63.2 and 63.6 degrees at tt 27 C, ss 0 C and ff 85 C; with VCTRL started at its top the duty reaches 41.7%; writes `design/loop_start.csv` (full run about 42 minutes on three workers; the committed file comes from a `--reuse` run that took those power-ups) |
+| `python3 studies/hold/run.py` | on the design of commit 36db2fd, a 1 us OFF bit at ss 0 C and ff 85 C at two DATA phases: VCTRL moves by 0.4 mV to 0.5 mV, but the first periods after restart read up to +2.75 points at ss 0 C against a limit of 2, while VDDL is 65 mV high; tt not run |
+| `python3 studies/clamp/run.py` | on the design of commit 36db2fd, power-up at tt 27 C, ss 0 C and ff 85 C from three starts: the widest single pulse after 10 ns stays under 35% except with VCTRL started at the top (45.09% at ff 85 C); within the first 100 ns of an ideal supply step G1 is held high and M2 reaches 1.553 V at ss 0 C, and from 100 ns on every MOS device stays within 1.283 V |
 | `python3 studies/driver_wiring/run.py --extracted build/extracted_ff3fc53 --layout-commit ff3fc53` | `pa_switch` alone, open loop, duty against VCTRL on the schematic, on the extracted cell, and on the extracted cell with the wiring of its front-end nets scaled to a quarter, at tt 27 C, ss 0 C and ff 85 C: the wiring (12.0 fF on the NAND output, 9.0 fF on D1, 8.8 fF on RS) moves 25% from VCTRL 0.769 V to 1.009 V at tt 27 C and out of reach up to 1.10 V at ss 0 C; at a quarter of that wiring 25% comes at 0.688 V (run on the layout of commit ff3fc53, 2 minutes on four workers) |
 | `python3 studies/duty_range/run.py` | the forced duty of `pa_switch` with VCTRL held from 0 V to 1.2 V, for the committed control stage and twelve changes of it and of the sharpening stages, at tt 27 C, ss and ff at 0 and 85 C, with VDDL at its loaded value and at 1.2 V: the committed cell tops out at 42.97% at tt (40.48% at 1.2 V); widening the rise-time PMOS and its mirror to 16 um with 6 kohm of degeneration (rise_16_r6k) gives 45.51% and keeps the gain at 25% at most 1.92 points per 10 mV, and no change that keeps the gain rule reaches 45% at VDDL 1.2 V (run of 2026-12-23, 62.6 minutes on two workers) |
 
