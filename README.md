@@ -20,7 +20,7 @@ Ports of `ook_pa`, in netlist order:
 
 | port | use |
 |---|---|
-| VDD | 1.2 V supply; the same board node feeds the off-chip drain inductor. At ss 0 C with 1.15 V the block stops working: the loop holds VCTRL at its top and G1 gives no pulse (closed-loop runs of commit 6660739 on the specification's board, decks not in the project) |
+| VDD | 1.2 V supply; the same board node feeds the off-chip drain inductor. At ss 0 C with 1.15 V the block stops working: the loop holds VCTRL at its top and G1 gives no pulse (`signoff/pending`, row unbuilt:study:crossings, which names the run) |
 | VSS | ground |
 | RF_IN | 2.44 GHz rail-to-rail square wave |
 | DATA | OOK data, high transmits |
